@@ -1,0 +1,78 @@
+# ==============================================================================
+# Makefile
+# Build, test and sign-off targets of the Wics channel
+# ==============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all gmid cosim netlists test pytest signoff channel clean
+
+GENERATED = circuits/cdac.sp circuits/wics.sp benches/dac_stimulus.inc benches/channel_stimulus.inc
+
+all: netlists gmid cosim
+
+# ------------------------------------------------------------------------------
+# Generated netlists and stimulus
+# ------------------------------------------------------------------------------
+netlists: $(GENERATED)
+
+circuits/cdac.sp: wics/make_cdac.py
+	$(PYTHON) -m wics.make_cdac $@
+
+circuits/wics.sp: wics/make_top.py
+	$(PYTHON) -m wics.make_top $@
+
+benches/dac_stimulus.inc: wics/dacbench.py wics/schedule.py wics/sar.py
+	$(PYTHON) -m wics.dacbench $@
+
+benches/channel_stimulus.inc: wics/channelbench.py wics/schedule.py
+	$(PYTHON) -m wics.channelbench $@
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+gmid: build/gmid/nmos_tt_l0.5.csv
+
+build/gmid/nmos_tt_l0.5.csv: wics/gmid.py
+	$(PYTHON) -m wics.gmid --out build/gmid
+
+# ------------------------------------------------------------------------------
+# Co-simulation library
+# ------------------------------------------------------------------------------
+NGSPICE   ?= ngspice
+COSIM_RTL  = rtl/wics_controller.sv rtl/wics_cosim.sv
+COSIM_DIR  = build/cosim
+
+cosim: $(COSIM_DIR)/wics_cosim.so
+
+# vlnggen names the library after the first argument that ends in .v, so the
+# wrapper is linked in under that name. The order check guards the node list
+# of the subcircuit against a change in how Verilator sorts the two outputs.
+$(COSIM_DIR)/wics_cosim.so: $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s $(CURDIR)/rtl/wics_cosim.sv $(COSIM_DIR)/wics_cosim.v
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module wics_cosim \
+	    wics_cosim.v $(CURDIR)/rtl/wics_controller.sv > vlnggen.log 2>&1
+	test -f $@ || { tail -20 $(COSIM_DIR)/vlnggen.log; exit 1; }
+	grep VL_DATA $(COSIM_DIR)/wics_cosim_obj_dir/outputs.h > $(COSIM_DIR)/outputs.txt
+	printf 'VL_DATA(,out_high,20,0)\nVL_DATA(,out_low,29,0)\n' | diff - $(COSIM_DIR)/outputs.txt \
+	    || { rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/wics.toml
+
+# channel at typical conditions: 16 codes and the fit
+channel: all
+	$(SIGNOFF) sim signoff/wics.toml channel --corner tt
+
+clean:
+	rm -rf build

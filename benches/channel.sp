@@ -1,0 +1,45 @@
+Wics channel bench: 16 dc levels at 20 MS/s from a supply ramp
+* ==============================================================================
+* channel.sp
+* Whole channel with the controller, 16 dc levels
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and references, ramped from zero
+* ------------------------------------------------------------------------------
+vdd_src vdd_pin 0 pwl(0 0 10n {vdd})
+rvdd    vdd_pin vdd 0.2
+
+vrefp_src refp_pin 0 pwl(0 0 10n {vrefp})
+rrefp     refp_pin refp_mid 5
+lrefp     refp_mid vrefp 2n
+vrefn_src refn_pin 0 pwl(0 0 10n {vrefn})
+rrefn     refn_pin refn_mid 5
+lrefn     refn_mid vrefn 2n
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/channel_stimulus.inc
+rclk  clk_src clk   50
+rrst  rst_src rst_n 50
+rin_p in_p_src in_p 50
+rin_n in_n_src in_n 50
+
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+xdut in_p in_n clk rst_n vrefp vrefn vdd 0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid
++ top_p top_n strobe cmp wics
+.include $ROOT/circuits/wics.sp
+.include $ROOT/circuits/wics_controller.sp
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.control
+save v(in_p) v(in_n) v(xdut.track) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd_pin) v(refp_pin) v(refn_pin) i(vdd_src) i(vrefp_src) i(vrefn_src)
+run
+write channel.raw
+.endc
+.end

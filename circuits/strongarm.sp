@@ -1,0 +1,45 @@
+* ==============================================================================
+* strongarm.sp
+* PMOS-input StrongARM latch
+* ==============================================================================
+* The strobe pin is active low.  The comparator drives it from its local
+* inverter: low evaluates, high resets every node to VSS.
+.subckt strongarm inp inn outp outn strobe vdd vss
+
+* ------------------------------------------------------------------------------
+* Tail and input pair
+* ------------------------------------------------------------------------------
+* tail: wide for a fast integration phase at ss_cold
+xmt    tail  strobe  vdd   vdd  sg13_lv_pmos  w=8u  l=0.13u  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
+* pair: 1.2 um2, about 0.9 mV of offset after the preamplifier gain, and
+* most of the 15 fF on each preamplifier output
+xm1    xn    inp     tail  vdd  sg13_lv_pmos  w=6u  l=0.2u   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
+xm2    xp    inn     tail  vdd  sg13_lv_pmos  w=6u  l=0.2u   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pairs
+* ------------------------------------------------------------------------------
+xm3    outn  outp    xn    vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xm4    outp  outn    xp    vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xm5    outn  outp    vss   vss  sg13_lv_nmos  w=1u  l=0.13u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xm6    outp  outn    vss   vss  sg13_lv_nmos  w=1u  l=0.13u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Reset switches
+* ------------------------------------------------------------------------------
+* The inner nodes are equalized, not grounded: they settle near |Vtp| through
+* the cross-coupled PMOS, which saves the charge-up time at every strobe.
+xeq    xn    strobe  xp    vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xr3    outn  strobe  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xr4    outp  strobe  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+xwt    tail  vss  cparasitic  c=1f
+xwxn   xn    vss  cparasitic  c=0.5f
+xwxp   xp    vss  cparasitic  c=0.5f
+xwon   outn  vss  cparasitic  c=1f
+xwop   outp  vss  cparasitic  c=1f
+
+.ends strongarm

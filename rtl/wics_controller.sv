@@ -1,0 +1,161 @@
+// ==============================================================================
+// wics_controller.sv
+// Conversion sequencer, DAC switch control and redundancy adder
+// ==============================================================================
+
+module wics_controller (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  output logic       track,
+  output logic       pre_en,
+  output logic [9:0] p_a,
+  output logic [8:0] p_b,
+  output logic [9:0] n_a,
+  output logic [8:0] n_b,
+  output logic [9:0] data,
+  output logic       valid
+);
+
+  localparam logic [3:0] LAST_CYCLE = 4'd12;
+
+  // ----------------------------------------------------------------------------
+  // Reset release
+  // ----------------------------------------------------------------------------
+  // Reset is asserted asynchronously and released through two flops. Together
+  // with the hold cycle below, track rises at the third rising edge after rst_n.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // ----------------------------------------------------------------------------
+  // Cycle counter and sampling phase
+  // ----------------------------------------------------------------------------
+  // Reset parks the counter in the last cycle, so the first cycle after release
+  // is a hold cycle with track low and the boost capacitors keep charging.
+  logic [3:0] cycle;
+  logic [3:0] next_cycle;
+  logic       sampled;
+
+  assign next_cycle = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      cycle   <= LAST_CYCLE;
+      track   <= 1'b0;
+      pre_en  <= 1'b0;
+      sampled <= 1'b0;
+    end else begin
+      cycle   <= next_cycle;
+      track   <= next_cycle <= 4'd1;
+      pre_en  <= next_cycle >= 4'd2;
+      if (next_cycle == 4'd2) sampled <= 1'b1;
+    end
+
+  // ----------------------------------------------------------------------------
+  // Decision registers
+  // ----------------------------------------------------------------------------
+  // Each decision b(k) lives in exactly one flop, clocked only at R(k+3) (b(10)
+  // at R0) through its own clock gate. cmp then reaches D with no gate in its
+  // path, and both sides and the adder read the same captured value.
+  //
+  // Constraint for the flow: cmp arrives 1.2 ns after the latest strobe edge,
+  // the strobe being the falling clock edge plus 0.5 ns (an input delay of
+  // 1.7 ns after the falling edge of clk).
+  logic [10:0] decision;
+
+  for (genvar k = 0; k <= 10; k++) begin : decision_bit
+    logic capture;
+    logic capture_latched;
+    logic gated_clock;
+    logic bit_q;
+
+    if (k < 10) begin : step
+      assign capture = cycle == 4'(k + 2);
+    end else begin : last
+      assign capture = cycle == LAST_CYCLE;
+    end
+
+    // clock gate, sg13g2_lgcp_1 in the netlist
+    always_latch
+      if (!clk) capture_latched = capture;
+
+    assign gated_clock = clk & capture_latched;
+
+    always_ff @(posedge gated_clock or negedge reset_n)
+      if (!reset_n) bit_q <= 1'b0;
+      else          bit_q <= cmp;
+
+    assign decision[k] = bit_q;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Decided flags
+  // ----------------------------------------------------------------------------
+  // decided[k] rises at R(k+3) with b(k) and falls at R0, when every bottom
+  // plate returns to its reset level.
+  logic [9:0] decided;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) decided <= '0;
+    else for (int k = 0; k < 10; k++) decided[k] <= next_cycle >= 4'(k + 3);
+
+  // ----------------------------------------------------------------------------
+  // DAC switch levels
+  // ----------------------------------------------------------------------------
+  // One gate after the flag and decision flops (NAND2 or AND2 on Q or Q_N),
+  // which adds about 0.23 ns at the slow corner to the DAC launch.
+  //
+  // Hazard: flag and decision change at the same edge. If the flag arrives
+  // first while the decision still holds the previous conversion's value, the
+  // half that must stay pulses for the skew between the two. The flow must
+  // hold that skew to tens of picoseconds (same flop cell, placed together,
+  // gated and plain clocks balanced), well below the driver's input edge.
+  for (genvar k = 0; k < 10; k++) begin : step_level
+    assign p_a[9 - k] = ~(decided[k] &  decision[k]);
+    assign n_a[9 - k] = ~(decided[k] & ~decision[k]);
+  end
+
+  for (genvar k = 0; k < 9; k++) begin : half_level
+    assign p_b[8 - k] = decided[k] & ~decision[k];
+    assign n_b[8 - k] = decided[k] &  decision[k];
+  end
+
+  // ----------------------------------------------------------------------------
+  // Redundancy adder
+  // ----------------------------------------------------------------------------
+  // b(6) repeats the 16 weight of b(5). The sum spans 0 to 1039 before the
+  // offset of 8 and the clamp to 0..1023.
+  logic [10:0] weighted;
+  logic [9:0]  code;
+
+  assign weighted = {1'b0, decision[0], decision[1], decision[2], decision[3],
+                     decision[4], decision[5], decision[7], decision[8],
+                     decision[9], decision[10]}
+                  + {6'b0, decision[6], 4'b0};
+
+  always_comb
+    if (weighted < 11'd8)         code = 10'd0;
+    else if (weighted > 11'd1031) code = 10'd1023;
+    else                          code = 10'(weighted - 11'd8);
+
+  // ----------------------------------------------------------------------------
+  // Output code
+  // ----------------------------------------------------------------------------
+  // b(10) is captured at R0, so the code is registered one cycle later, at R1,
+  // and valid is high from R1 to R2. No code follows the hold cycle.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      data  <= '0;
+      valid <= 1'b0;
+    end else begin
+      valid <= cycle == 4'd0 && sampled;
+      if (cycle == 4'd0 && sampled) data <= code;
+    end
+
+endmodule
