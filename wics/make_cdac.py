@@ -49,7 +49,13 @@ def netlist():
         "",
         f".subckt cdac {PORTS}",
         "",
-        "* wire loads",
+        f"* unit cap_cmim {UNIT_SIDE_UM:g} x {UNIT_SIDE_UM:g} um, about {UNIT_FF:g} fF with its perimeter.",
+        "* Matching of 1 %/sqrt(um2) gives 0.56 % a unit. Every capacitor is built",
+        "* from repeated units, because one large device would skew the ratios",
+        "* through its perimeter term.",
+        "",
+        "* wire loads: top plate across the array, bottom plates 10 % of their",
+        "* capacitor plus 2 fF of route to the driver",
         f"xwire_top top vss cparasitic c={TOP_WIRE_FF:g}f",
     ]
     for node, units, _ in GROUPS:

@@ -4,7 +4,9 @@
 # ==============================================================================
 import sys
 
-# step: (a node, b node, driver size)
+# step, a node, b node, final-stage fingers of its drivers
+# Fingers follow the share of the array that each half moves, for 0.15 ns at
+# ss and 1.14 V (about 60 fF a finger, see circuits/ref_driver.sp).
 STEPS = [
     (1,  "a1", "b1", 10),
     (2,  "a2", "b2", 5),
