@@ -43,7 +43,9 @@ xload cmp_q cmp_qb clk_ctl cmp vdd vdd 0 sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.tran 100p 2.6u
+* Every source starts at zero, so the transient starts from zero (uic) instead
+* of an operating point that ngspice reaches only through its fallback.
+.tran 100p 2.6u uic
 .control
 save v(top_p) v(top_n) v(strobe) v(xdut.xcmp.mid_p) v(xdut.xcmp.mid_n)
 run

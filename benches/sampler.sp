@@ -54,11 +54,10 @@ vpre_en  pre_en_src  0  pulse(0 {vdd} {first_r0 + 2*period + 0.5n} {logic} {logi
 xbtrack  track   track_src   vdd  0  sg13g2_buf_2
 xbpre_en pre_en  pre_en_src  vdd  0  sg13g2_buf_2
 
-* Only the strobe of the held sample (S2, the falling edge after R2 plus
-* 0.5 ns) is given, and the comparator rests in evaluation until the next R0.
-* The strobes of the tracking and hold cycles fall while the top plates are
-* driven or after the sample, so they only cost run time.
-vstrobe  strobe_src  0  pulse(0 {vdd} {first_r0 + 2.5*period + 0.4n} {edge} {edge} {10.5*period - edge} {conv})
+* The strobe is the falling clock edge delayed by 0.5 ns, every bit cycle. Its
+* kickback through the preamplifier moves the held value, so no strobe of the
+* hold phase is left out.
+vstrobe  strobe_src  0  pulse(0 {vdd} {first_r0 + 0.5*period + 0.4n} {edge} {edge} {0.5*period - edge} {period})
 xbstrobe strobe  strobe_src  vdd  0  sg13g2_buf_4
 xwstrobe strobe  0  cparasitic c=10f
 
@@ -73,10 +72,11 @@ xcmp   top_p top_n  strobe pre_en cmp cmp_b vdd 0 comparator
 xload  cmp_in cmp vdd 0 sg13g2_inv_1
 
 * In reset every a-half and c1 sits at VREFP and every b-half at VREFN. The
-* drivers are sized in proportion to their capacitors, so each side's a-nodes
-* move together under a top-plate kick, and so do its b-nodes. They are tied
-* and driven by one driver of the summed size (a: 10 5 3 2 1 1 1 1 1 and 1 for
-* c1; b: 10 5 3 2 1 1 1 1 1), which keeps the run within its CPU budget.
+* drivers are sized nearly in proportion to their capacitors, so under a
+* top-plate kick the a-nodes of a side move together, and so do its b-nodes.
+* They are tied and driven by one driver of the summed size (a-halves
+* 10 5 3 2 1 1 1 1 1 and c1 1, b-halves 10 5 3 2 1 1 1 1 1). Four drivers in
+* place of 38 take the bench from about 280 to about 100 transistors.
 xdac_p top_p
 + bot_p_a bot_p_a bot_p_a bot_p_a bot_p_a bot_p_a bot_p_a bot_p_a bot_p_a
 + bot_p_b bot_p_b bot_p_b bot_p_b bot_p_b bot_p_b bot_p_b bot_p_b bot_p_b

@@ -43,24 +43,69 @@ drain-source voltage, its gain fell to 1.85 and the noise estimate rose to
 The same mechanism still fails at the crossing ff, 1.14 V, 100 C, which is
 listed in signoff/pending.
 
-2 Controller
+2 Sampling switch
+=================
+
+2.1 Boost capacitor of 250 fF too small
+---------------------------------------
+
+With 252 fF the gate-source voltage of the switch sagged by about 80 mV across
+the input range, and the switch alone into 2.7 pF gave 70.1 dB of held SFDR at
+ss_cold. 349 fF gives 75.8 dB (scratch runs of the switch alone).
+
+2.2 Turn-off too slow
+---------------------
+
+With 4 um pull-down devices the gate fell in 104 ps at ss_cold, over the
+100 ps budget. 6 um devices give 73 ps.
+
+2.3 Sampler bench operating point
+---------------------------------
+
+A sine on a 0.6 V offset at time zero, with the supplies still at zero, left
+ngspice to its transient fallback for the operating point. The input common
+mode now ramps up with the supplies.
+
+2.4 Sampler bench too slow through the analog core
+--------------------------------------------------
+
+Through the whole analog core (38 drivers, flip-flop load, about 280
+transistors) 220 ns took 178 s, about 48 minutes a corner. The bench builds its
+own netlist, with the reset drivers of each side merged into four drivers of
+the summed size and an inverter as the load on cmp, about 100 transistors. Its
+driver sizes copy those of the top level and must follow them.
+
+2.5 Where the held value is read
+--------------------------------
+
+Strobing only at S2 read about 1.2 dB high at ff_hot, because the kickback of
+the later strobes was missing. The bench now strobes every bit cycle and reads
+the held value at S12, the strobe of the last decision. The reading at S2 sits
+in the preamplifier turn-on transient (about 1 LSB, absorbed by the redundancy
+of b(0)) and is printed apart as sfdr_first_strobe_db. It is below the
+specification's 64 dB at tt and ff_hot (63.7 and 62.9 dB), which is not a
+property of the sampled charge. 0.1 ns after the switch opens, the held record
+shows 86 dB at ff_hot (scratch run), so the comparator loading a full-scale
+held input sets the figure, and the ff_hot margin is small (64.04 dB).
+
+3 Controller
 ============
 
-2.1 Upper output bits lost in co-simulation
+3.1 Upper output bits lost in co-simulation
 -------------------------------------------
 
 A 51-bit output vector never showed bit 50, because the ngspice glue for
 Verilator shifts a 32-bit integer. The wrapper now has two output vectors of
 21 and 30 bits, and the build checks that Verilator kept their order.
 
-2.2 Library built under an empty name
+3.2 Library built under an empty name
 -------------------------------------
 
 vlnggen names its library after the first argument that ends in .v, so the
 SystemVerilog sources gave a file called ".so". The wrapper is linked into the
 build folder as wics_cosim.v.
 
-2.3 Reset flops never reset in the testbench
+3.3 Reset flops never reset in the testbench
 --------------------------------------------
 
 An initial value on rst_n makes no edge, so the asynchronous reset was never
@@ -68,17 +113,17 @@ seen and every output stayed unknown. The testbench drives rst_n low at time
 zero. Icarus gave false unknowns for $isunknown on a concatenation, so the
 check uses a reduction XOR.
 
-3 Channel and benches
+4 Channel and benches
 =====================
 
-3.1 Controller levels and bottom plates on one net name
+4.1 Controller levels and bottom plates on one net name
 --------------------------------------------------------
 
 The first top-level netlist named the controller output p_a5 (bit 5, step 5)
 and the bottom plate of step 5 alike, which shorts a driver's input to its
 output. Bottom plates are now named bot_p_a5 and so on.
 
-3.2 dac bench over its time limit
+4.2 dac bench over its time limit
 ---------------------------------
 
 The first dac bench did not finish 2.6 us in 10 minutes. The device models
@@ -91,3 +136,13 @@ the quiet parts of the slow conversions take large steps, stopped with
 "timestep too small" at the b(0) strobe of the +1 LSB conversion, where the
 comparator resolves 1.8 mV, so the bench stays at 100 ps and over its 3-minute
 budget (listed in signoff/pending).
+
+4.3 Timestep too small at a close decision
+------------------------------------------
+
+With reltol = 1e-3 the channel bench at tt stopped with "timestep too small" at
+376.8 ns, at a strobe where the comparator resolves a small residue, and the
+dac bench with a 1 ns print step stopped likewise at the b(0) strobe of the
++1 LSB conversion. Both benches also reached their operating point only through
+ngspice's transient fallback. Every source of these benches starts at zero, so
+they now start the transient from zero (uic), which passed the same point.

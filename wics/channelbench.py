@@ -59,7 +59,7 @@ def stimulus():
         f"vin_p in_p_src 0 pwl({values_p})",
         f"vin_n in_n_src 0 pwl({values_n})",
         "",
-        f".tran 100p {stop_time():.6e}",
+        f".tran 100p {stop_time():.6e} uic",
         "",
     ])
 

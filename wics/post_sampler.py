@@ -21,8 +21,7 @@ SIDES        = ("p", "n")
 # printed apart, with its distance from the settled value.
 LATE_CYCLES  = 10
 
-# Terminals of each switch device whose gate oxide is checked: (gate, others).
-# The main switch is reported on its own; the rest are the boost devices.
+# gate oxide checks: (gate node, nodes across the oxide)
 MAIN_SWITCH = ("gate", ("top", "in"))
 BOOST_DEVICES = {
     "xcharge":  ("gate",   ("ct", "vdd")),
