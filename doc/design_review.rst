@@ -76,8 +76,8 @@ The findings and their fixes are listed in the following table.
 2 Second review
 ===============
 
-A second reading of the plan raised three cases. Each is listed in the
-following table with its outcome.
+A second reading of the plan raised three cases. Two held and were fixed, and
+one did not hold. Each is listed in the following table with its outcome.
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +103,16 @@ following table with its outcome.
      - channel bench, flow constraint (flow not yet built)
    * - The sampling switch gate reaches about 2 V against its drain at the
        start of tracking, beyond the rating of a 1.2 V device.
-     - major
-     - see the sampler section of the design notes
-     - sampler bench prints the peak gate voltages
+     - none
+     - The case does not hold. The boosted gate follows the switch input node,
+       which sags through the 50 ohm source as the switch turns on. In the
+       exact case (ff_hot, top plate kicked towards 0.15 V while 1.05 V is
+       tracked, a run of the switch outside the benches) the peak
+       gate-to-drain voltage was 1.18 V. The lv devices are rated at 1.65 V
+       (SG13G2 Process Specification, sections 2.1 and 2.2).
+     - sampler bench prints the peak oxide voltages at every corner, held by
+       the rows switch_gate_stress and boost_device_stress; the kick case
+       itself is in no bench yet
 
 3 Changes to the plan
 =====================

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from wics import codefit, power, rawfile, schedule
+from wics.waveform import crossings
 
 LEVELS_V      = tuple(-0.9 + 0.12 * index for index in range(16))
 SUPPLY_RAMP   = 10e-9
@@ -67,13 +68,6 @@ def stimulus():
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
-def crossings(time, signal, threshold, rising=True):
-    above = signal > threshold
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def codes(time, bits, valid, samples, threshold):
     """Code of each sampled conversion, read in the middle of its valid pulse.
 

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from wics import sar, schedule
+from wics.waveform import crossings
 
 LEVELS_V     = (0.9, sar.real_lsb(), -0.9)
 SLOW_FACTOR  = 16
@@ -68,13 +69,11 @@ def stimulus():
 
 
 def strobe_times(time, strobe, threshold):
-    """Rising crossings of the strobe, linearly interpolated."""
-    above = strobe > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    if index.size == 0:
+    """Rising crossings of the strobe."""
+    edges = crossings(time, strobe, threshold)
+    if edges.size == 0:
         raise ValueError("no strobe edge in the record")
-    fraction = (threshold - strobe[index]) / (strobe[index + 1] - strobe[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return edges
 
 
 def sample_at(time, values, instants):

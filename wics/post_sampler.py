@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from wics import rawfile, sar, schedule, spectrum
+from wics.waveform import crossings
 
 RAW_FILE     = "sampler.raw"
 DISCARDED    = 8
@@ -40,14 +41,6 @@ BOOST_DEVICES = {
 
 class BenchError(ValueError):
     pass
-
-
-def crossings(time, signal, threshold, rising):
-    """Interpolated instants at which the signal crosses the threshold."""
-    above = signal > threshold
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def sample_instants(time, track, strobe, threshold):
