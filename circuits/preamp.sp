@@ -47,7 +47,7 @@ xcb    bias  vss   cap_cmim  w=16u  l=16u
 * The tail runs all the time.  While en is low its 22 uA flows through the
 * pull-up, which holds the common source near VDD and the pair off, so the
 * gate charge that the top plates sample does not depend on the input.
-xmt    cs    bias  vss  vss  sg13_lv_nmos  w=3u  l=1u  m=4  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+xmt    cs    bias  vss  vss  sg13_lv_nmos  w=12u  l=1u  ng=4  as=3.06p  ad=2.04p  ps=11.04u  pd=7.36u
 xmu    cs    en_d  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ------------------------------------------------------------------------------
