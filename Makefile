@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 
 .PHONY: all gmid cosim netlists test pytest signoff channel clean
 
+CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED = circuits/cdac.sp circuits/wics.sp benches/dac_stimulus.inc benches/channel_stimulus.inc
 
 all: netlists gmid cosim
@@ -67,8 +68,13 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each with its wall time
 signoff: all
-	$(SIGNOFF) run signoff/wics.toml
+	@status=0; for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    $(SIGNOFF) run $$config || status=1; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
+	done; exit $$status
 
 # channel at typical conditions: 16 codes and the fit
 channel: all
