@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all gmid cosim netlists test pytest signoff channel clean
+.PHONY: all deps gmid cosim netlists test pytest signoff channel clean
 
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED = circuits/cdac.sp circuits/wics.sp benches/dac_stimulus.inc benches/channel_stimulus.inc
@@ -65,7 +65,11 @@ $(COSIM_DIR)/wics_cosim.so: $(COSIM_RTL)
 # ------------------------------------------------------------------------------
 test: pytest signoff
 
-pytest: all
+# Python packages that the tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+
+pytest: deps all
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each with its wall time

@@ -24,38 +24,40 @@ and 0.1 V from off chip into on-chip decoupling.
 
 ## 2 Results
 
-All figures below come from one run of `signoff run signoff/wics.toml`
-(2026-12-21, verdict SIGNOFF OPEN), on schematic netlists with estimated wire
-loads. No block is drawn yet, so no figure is from an extracted layout, and
-the model rows are not measured. Limits are the specification's.
+All figures below come from the run of `.ci/run` (`make test`, which calls
+`signoff run signoff/wics.toml`) on a clean clone on 2026-12-21, verdict
+SIGNOFF OPEN, on schematic netlists with estimated wire loads. No block is
+drawn yet, so no figure is from an extracted layout, and the model rows are
+not measured. Limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| conversion fit error, 16 dc levels (LSB) | at most 1.5 | 0.653 | 0.484 | 0.912 | met on the schematic |
-| DAC error at strobe, redundant steps (LSB) | at most 4 | 1.250 | 0.949 | 1.338 | met |
-| DAC error at strobe, last four steps (LSB) | at most 0.5 | 0.166 | 0.161 | 0.292 | met |
-| comparator delay at 1 mV (ns) | at most 1.2 | 0.573 | 0.913 | 0.408 | met on the schematic |
-| comparator noise, .noise estimate (mV rms) | at most 0.6 | 0.410 | 0.367 | 0.492 | met on the schematic |
-| sampler SFDR, 64 held samples (dB) | at least 64 | 69.60 | 72.37 | 64.04 | met |
-| power at 20 MS/s (mW) | at most 1.2 | 0.1905 | | | met |
+| conversion fit error, 16 dc levels (LSB) | at most 1.5 | 0.788 | 0.546 | 0.912 | met |
+| DAC error at strobe, redundant steps (LSB) | at most 4 | 1.215 | 0.926 | 1.288 | met |
+| DAC error at strobe, last four steps (LSB) | at most 0.5 | 0.166 | 0.160 | 0.309 | met |
+| comparator delay at 1 mV (ns) | at most 1.2 | 0.571 | 0.910 | 0.407 | met |
+| comparator noise, .noise estimate (mV rms) | at most 0.6 | 0.410 | 0.367 | 0.492 | met |
+| sampler SFDR, 64 held samples (dB) | at least 64 | 69.61 | 72.35 | 64.11 | met |
+| power at 20 MS/s (mW) | at most 1.2 | 0.1902 | | | met |
 | SNDR, model (dB) | at least 55 | | | | model not built |
 | model against transistors (LSB) | at most 1 | | | | model not built |
 | comparator offset, 3 sigma of 30 samples (LSB, stretch) | within 4 | 5.01 | | | missed |
-| sampling switch gate stress (V) | at most 1.65 | 1.149 | 1.130 | 1.173 | met |
+| sampling switch gate stress (V) | at most 1.65 | 1.148 | 1.130 | 1.173 | met |
 | bootstrap device stress (V) | at most 1.65 | 1.516 | 1.522 | 1.521 | met |
 
 The channel bench of the same run gives the following figures at each corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| LSB (mV) | 1.8773 | 1.8777 | 1.8731 |
+| LSB (mV) | 1.8774 | 1.8777 | 1.8731 |
 | first code (-0.9 V) | 32 | 32 | 32 |
 | last code (+0.9 V) | 991 | 991 | 992 |
-| power, VDD / VREFP / VREFN (uW) | 123.8 / 61.1 / 5.6 | 102.3 / 66.4 / 6.0 | 152.7 / 56.0 / 5.1 |
+| power, VDD / VREFP / VREFN (uW) | 123.6 / 61.1 / 5.6 | 102.2 / 66.4 / 6.0 | 152.6 / 56.0 / 5.1 |
 
-The 16 codes at tt are 32, 96, 160, 224, 288, 352, 416, 480, 543, 608, 671,
-736, 799, 863, 927 and 991. The rows still open, with their reasons, are listed
-in signoff/pending, which CI prints.
+The 16 codes at tt are 32, 96, 160, 224, 288, 352, 416, 479, 543, 607, 671,
+736, 799, 863, 927 and 991. The whole sign-off took 517 s of wall time on eight
+cores. The rows still open, with their reasons, are listed in signoff/pending,
+which CI prints.
 
 ## 3 Layout of the repository
 
@@ -73,9 +75,9 @@ The sources are arranged as listed in the following table.
 
 ## 4 Use
 
-The project needs the tools of a `chip` machine: ngspice 45 with d_cosim,
-Verilator, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and `signoff`, the sign-off command of this workplace.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 (make installs NumPy and pytest from
+PyPI), and `signoff`, the sign-off command that this project is judged by.
 `signoff` judges every row of the specification from the benches. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
