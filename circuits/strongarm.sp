@@ -3,7 +3,8 @@
 * PMOS-input StrongARM latch
 * ==============================================================================
 * The strobe pin is active low.  The comparator drives it from its local
-* inverter: low evaluates, high resets every node to VSS.
+* inverter: low evaluates, high pulls the outputs to VSS and equalizes the
+* inner nodes.
 .subckt strongarm inp inn outp outn strobe vdd vss
 
 * ------------------------------------------------------------------------------
@@ -19,6 +20,8 @@ xm2    xp    inn     tail  vdd  sg13_lv_pmos  w=6u  l=0.2u   as=2.04p  ad=2.04p 
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
 * ------------------------------------------------------------------------------
+* pmos 2 um for regeneration (0.91 ns delay at ss_cold), nmos 1 um to keep the
+* output nodes light for the SR latch
 xm3    outn  outp    xn    vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xm4    outp  outn    xp    vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xm5    outn  outp    vss   vss  sg13_lv_nmos  w=1u  l=0.13u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -27,6 +30,7 @@ xm6    outp  outn    vss   vss  sg13_lv_nmos  w=1u  l=0.13u  as=0.34p  ad=0.34p 
 * ------------------------------------------------------------------------------
 * Reset switches
 * ------------------------------------------------------------------------------
+* minimum width: the nodes reset well within the 1.9 ns reset half-cycle.
 * The inner nodes are equalized, not grounded: they settle near |Vtp| through
 * the cross-coupled PMOS, which saves the charge-up time at every strobe.
 xeq    xn    strobe  xp    vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u

@@ -57,7 +57,7 @@ ss_cold. 349 fF gives 75.8 dB (scratch runs of the switch alone).
 ---------------------
 
 With 4 um pull-down devices the gate fell in 104 ps at ss_cold, over the
-100 ps budget. 6 um devices give 73 ps.
+100 ps budget. 6 um devices give 73 ps (scratch runs of the switch alone).
 
 2.3 Sampler bench operating point
 ---------------------------------
@@ -130,7 +130,7 @@ The first dac bench did not finish 2.6 us in 10 minutes. The device models
 dominate (about 4 ms of load time an iteration for about 270 PSP instances and
 1,100 capacitors), and a 10 ps print step capped the time step through the
 1/16-rate half of the run. With reltol = 1e-3 and a 100 ps print step the run
-takes about 6 CPU minutes at tt. Against reltol = 1e-4 the top-plate voltage
+takes 216 s at tt (signoff sim of the dac bench). Against reltol = 1e-4 the top-plate voltage
 at the strobes moved by at most 0.01 LSB. A 1 ns print step, which would let
 the quiet parts of the slow conversions take large steps, stopped with
 "timestep too small" at the b(0) strobe of the +1 LSB conversion, where the

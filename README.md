@@ -56,7 +56,7 @@ The channel bench of the same run gives the following figures at each corner.
 
 The 16 codes at tt are 32, 96, 160, 224, 288, 352, 416, 479, 543, 607, 671,
 736, 799, 863, 927 and 991. The whole sign-off took 517 s of wall time on eight
-cores. The rows still open, with their reasons, are listed in signoff/pending,
+cores (526 s in a second clean-clone run with the same figures). The rows still open, with their reasons, are listed in signoff/pending,
 which CI prints.
 
 ## 3 Layout of the repository
