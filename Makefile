@@ -8,9 +8,11 @@ SIGNOFF ?= signoff
 .PHONY: all deps gmid cosim netlists test pytest signoff channel clean
 
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED = circuits/cdac.sp circuits/wics.sp benches/dac_stimulus.inc benches/channel_stimulus.inc
+GENERATED = circuits/cdac.sp circuits/wics.sp benches/lsb.inc benches/dac_stimulus.inc \
+            benches/channel_stimulus.inc benches/sampler_stimulus.inc benches/sampler_arrays.inc \
+            benches/sampler_static_arrays.inc
 
-all: netlists gmid cosim
+all: netlists gmid cosim layout
 
 # ------------------------------------------------------------------------------
 # Generated netlists and stimulus
@@ -28,6 +30,30 @@ benches/dac_stimulus.inc: wics/dacbench.py wics/schedule.py wics/sar.py
 
 benches/channel_stimulus.inc: wics/channelbench.py wics/schedule.py
 	$(PYTHON) -m wics.channelbench $@
+
+benches/lsb.inc: wics/sar.py
+	$(PYTHON) -m wics.sar $@
+
+benches/sampler_stimulus.inc: wics/samplerbench.py wics/schedule.py wics/sar.py
+	$(PYTHON) -m wics.samplerbench stimulus $@
+
+benches/sampler_arrays.inc: wics/samplerbench.py wics/make_top.py
+	$(PYTHON) -m wics.samplerbench arrays $@
+
+benches/sampler_static_arrays.inc: wics/samplerbench.py wics/make_top.py
+	$(PYTHON) -m wics.samplerbench reset_arrays $@
+
+# ------------------------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------------------------
+.PHONY: layout layout-picture
+
+# always redrawn, so a patched script is never hidden by an older GDS
+layout:
+	$(PYTHON) layout/comparator.py build/gds/comparator.gds
+
+layout-picture: layout
+	$(PYTHON) layout/picture.py build/gds/comparator.gds doc/comparator_layout.png
 
 # ------------------------------------------------------------------------------
 # gm/ID tables
@@ -67,7 +93,7 @@ test: pytest signoff
 
 # Python packages that the tests import
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 
 pytest: deps all
 	$(PYTHON) -m pytest -q tests
@@ -83,6 +109,18 @@ signoff: all
 # channel at typical conditions: 16 codes and the fit
 channel: all
 	$(SIGNOFF) sim signoff/wics.toml channel --corner tt
+
+# shortest bench of each block at the crossing corners, outside CI
+.PHONY: crossings
+CROSSING_BENCHES ?= comparator preamp_noise dac sampler
+CROSSING_JOBS    ?= 4
+
+crossings: all build/crossings/wics_blocks.toml
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS)
+
+build/crossings/wics_blocks.toml: signoff/wics.toml wics/crossings.py
+	mkdir -p $(@D)
+	$(PYTHON) -m wics.crossings $@
 
 clean:
 	rm -rf build

@@ -43,5 +43,8 @@ xdut in_p in_n clk rst_n vrefp vrefn vdd 0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid
 save v(in_p) v(in_n) v(xdut.track) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd_pin) v(refp_pin) v(refn_pin) i(vdd_src) i(vrefp_src) i(vrefn_src)
 run
 write channel.raw
+
+* CPU time of the run in clock ticks (user, system), for wics/runtimes.py
+shell cut -d " " -f "2,14,15" /proc/$$/stat
 .endc
 .end

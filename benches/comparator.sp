@@ -28,18 +28,18 @@ vinp   src_p  0  pwl(0 0.6005
 +                    4.923n 0.6005   4.973n 0.5995
 +                    8.769n 0.5995   8.819n 0.6005
 +                   12.615n 0.6005  12.665n 0.5995
-+                   16.462n 0.5995  16.512n 0.846154
-+                   19.447n 0.846154  19.497n 0.5990385
-+                   24.154n 0.5990385  24.204n 0.353846
-+                   27.139n 0.353846  27.189n 0.6009615)
++                   16.462n 0.5995  16.512n {0.6+128*lsb}
++                   19.447n {0.6+128*lsb}  19.497n {0.6-0.5*lsb}
++                   24.154n {0.6-0.5*lsb}  24.204n {0.6-128*lsb}
++                   27.139n {0.6-128*lsb}  27.189n {0.6+0.5*lsb})
 vinn   src_n  0  pwl(0 0.5995
 +                    4.923n 0.5995   4.973n 0.6005
 +                    8.769n 0.6005   8.819n 0.5995
 +                   12.615n 0.5995  12.665n 0.6005
-+                   16.462n 0.6005  16.512n 0.353846
-+                   19.447n 0.353846  19.497n 0.6009615
-+                   24.154n 0.6009615  24.204n 0.846154
-+                   27.139n 0.846154  27.189n 0.5990385)
++                   16.462n 0.6005  16.512n {0.6-128*lsb}
++                   19.447n {0.6-128*lsb}  19.497n {0.6+0.5*lsb}
++                   24.154n {0.6+0.5*lsb}  24.204n {0.6+128*lsb}
++                   27.139n {0.6+128*lsb}  27.189n {0.6-0.5*lsb})
 
 * 100 ohm source and the DAC array of each side
 xrsp   src_p  top_p  vss  rppd      w=2u      l=0.5u
@@ -67,6 +67,9 @@ xff    ff_q   ff_qb  vss  q  vddd  vddd  vss  sg13g2_dfrbp_1
 
 * The latch starts in its q = 0 state.
 .ic v(q)=0
+
+* real LSB of the array, for the figures in LSB
+.include $ROOT/benches/lsb.inc
 
 * ------------------------------------------------------------------------------
 * Run and measurements
@@ -122,8 +125,8 @@ meas tran top_p6 find v(top_p) at=$&tstep6
 meas tran top_n6 find v(top_n) at=$&tstep6
 meas tran top_p8 find v(top_p) at=$&tstep8
 meas tran top_n8 find v(top_n) at=$&tstep8
-let input6 = (top_n6 - top_p6) / 1.923e-3
-let input8 = (top_p8 - top_n8) / 1.923e-3
+let input6 = (top_n6 - top_p6) / lsb
+let input8 = (top_p8 - top_n8) / lsb
 let step_input_lsb = (input6 + input8 - abs(input6 - input8)) / 2
 let preamp_cm_mv = 500 * (outp_q + outn_q)
 let tail_mv = 1000 * tail_q
@@ -136,5 +139,8 @@ echo "step_input_lsb = $&step_input_lsb"
 echo "preamp_cm_mv = $&preamp_cm_mv"
 echo "tail_mv = $&tail_mv"
 echo "supply_uw = $&supply_uw"
+
+* CPU time of the run in clock ticks (user, system), for wics/runtimes.py
+shell cut -d " " -f "2,14,15" /proc/$$/stat
 .endc
 .end

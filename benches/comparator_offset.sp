@@ -35,6 +35,9 @@ xdut   top_p  top_n  strobe  vddd  q  qb  vdda  vss  comparator
 xff    ff_q   ff_qb  vss  q  vddd  vddd  vss  sg13g2_dfrbp_1
 .ic v(q)=0
 
+* real LSB of the array, for the figures in LSB
+.include $ROOT/benches/lsb.inc
+
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
@@ -61,8 +64,11 @@ while step lt 12
   let step = step + 1
 end
 let offset_mv = 1000 * (low + high) / 2
-let offset_lsb = offset_mv / 1.923
+let offset_lsb = offset_mv / (1000 * lsb)
 echo "offset_mv = $&offset_mv"
 echo "offset_lsb = $&offset_lsb"
+
+* CPU time of the run in clock ticks (user, system), for wics/runtimes.py
+shell cut -d " " -f "2,14,15" /proc/$$/stat
 .endc
 .end

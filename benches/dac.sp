@@ -44,11 +44,15 @@ xload cmp_q cmp_qb clk_ctl cmp vdd vdd 0 sg13g2_dfrbp_1
 * Run
 * ------------------------------------------------------------------------------
 * Every source starts at zero, so the transient starts from zero (uic) instead
-* of an operating point that ngspice reaches only through its fallback.
-.tran 100p 2.6u uic
+* of an operating point that ngspice reaches only through its fallback. The
+* 1 ns step limit lets the quiet parts of the slow conversions take long steps.
+.tran 100p 2.6u 0 1n uic
 .control
 save v(top_p) v(top_n) v(strobe) v(xdut.xcmp.mid_p) v(xdut.xcmp.mid_n)
 run
 write dac.raw
+
+* CPU time of the run in clock ticks (user, system), for wics/runtimes.py
+shell cut -d " " -f "2,14,15" /proc/$$/stat
 .endc
 .end

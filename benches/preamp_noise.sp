@@ -90,5 +90,8 @@ echo "output_uv = $output_uv"
 echo "source_uv = $source_uv"
 echo "preamp_cm_mv = $preamp_cm_mv"
 echo "tail_mv = $tail_mv"
+
+* CPU time of the run in clock ticks (user, system), for wics/runtimes.py
+shell cut -d " " -f "2,14,15" /proc/$$/stat
 .endc
 .end

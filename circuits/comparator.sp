@@ -18,15 +18,4 @@ xsr    arm_p  arm_n  q      qb     vdd       vss  sr_latch
 xsip   strobe_b  strobe  vdd  vdd  sg13_lv_pmos  w=4u  l=0.13u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xsin   strobe_b  strobe  vss  vss  sg13_lv_nmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwmp   mid_p     vss  cparasitic  c=1f
-xwmn   mid_n     vss  cparasitic  c=1f
-xwap   arm_p     vss  cparasitic  c=1f
-xwan   arm_n     vss  cparasitic  c=1f
-xwsb   strobe_b  vss  cparasitic  c=2f
-xwinp  inp       vss  cparasitic  c=2f
-xwinn  inn       vss  cparasitic  c=2f
-
 .ends comparator

@@ -40,33 +40,40 @@ xmb    bias  bias  vss  vss  sg13_lv_nmos  w=3u  l=1u  as=1.02p  ad=1.02p  ps=6.
 * The bias line carries the tail gate.  The common source swings by 0.9 V at
 * turn-on and couples through the tail Cgd, so the line is held by 380 fF.
 xcb    bias  vss   cap_cmim  w=16u  l=16u
+* one reference current into the PMOS diode that biases the load helpers
+xmb2   pbias bias  vss  vss  sg13_lv_nmos  w=3u  l=1u  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+xmpb   pbias pbias vdd  vdd  sg13_lv_pmos  w=3u  l=1u  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 
 * ------------------------------------------------------------------------------
 * Tail and common-source pull-up
 * ------------------------------------------------------------------------------
-* The tail runs all the time.  While en is low its 22 uA flows through the
+* The tail runs all the time.  While en is low its 71 uA flows through the
 * pull-up, which holds the common source near VDD and the pair off, so the
 * gate charge that the top plates sample does not depend on the input.
-xmt    cs    bias  vss  vss  sg13_lv_nmos  w=12u  l=1u  ng=4  as=3.06p  ad=2.04p  ps=11.04u  pd=7.36u
-xmu    cs    en_d  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* tail: 12 reference units, 71 uA at tt, 200 mV across it at ss_cold. The
+* current sets the output pole, which must recover from a 256-LSB overload
+* within a bit cycle
+xmt    cs    bias  vss  vss  sg13_lv_nmos  w=36u  l=1u  ng=4  as=9.18p  ad=6.12p  ps=33.1u  pd=22.1u
+* pull-up: 4 um keeps the common source within 0.1 V of VDD under the tail
+xmu    cs    en_d  vdd  vdd  sg13_lv_pmos  w=4u  l=0.13u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * ------------------------------------------------------------------------------
 * Input pair and loads
 * ------------------------------------------------------------------------------
-* pair: 6 um2 for a 2.3 mV pair sigma, 1.1 uA/um for gm/ID 20 at tt (L 0.5 um table)
-xm1    outn  inp   cs   vss  sg13_lv_nmos  w=10u  l=0.6u  ng=2  as=3.4p  ad=1.9p  ps=21.36u  pd=10.76u
-xm2    outp  inn   cs   vss  sg13_lv_nmos  w=10u  l=0.6u  ng=2  as=3.4p  ad=1.9p  ps=21.36u  pd=10.76u
-* loads: gm/ID 4.8 at tt for a gain of 3.2, L 0.65 um for matching; the
-* output pole is 0.26 ns at tt and 0.32 ns at ss_cold into the StrongARM
-xml1   outn  outn  vdd  vdd  sg13_lv_pmos  w=1.05u  l=0.65u  as=0.36p  ad=0.36p  ps=2.78u  pd=2.78u
-xml2   outp  outp  vdd  vdd  sg13_lv_pmos  w=1.05u  l=0.65u  as=0.36p  ad=0.36p  ps=2.78u  pd=2.78u
+* pair: 13.2 um2 for the offset, gm/ID about 17 at 35 uA a side (tt)
+xm1    outn  inp   cs   vss  sg13_lv_nmos  w=22u  l=0.6u  ng=2  as=7.48p  ad=4.18p  ps=45.36u  pd=22.76u
+xm2    outp  inn   cs   vss  sg13_lv_nmos  w=22u  l=0.6u  ng=2  as=7.48p  ad=4.18p  ps=45.36u  pd=22.76u
+* loads: gain 3.0 at tt and 2.1 at ff, 1.14 V, 100 C, L 0.65 um for matching;
+* the output pole is 0.18 ns at tt and 0.20 ns at ss, 1.14 V, 100 C
+xml1   outn  outn  vdd  vdd  sg13_lv_pmos  w=4.8u  l=0.65u  as=1.63p  ad=1.63p  ps=10.28u  pd=10.28u
+xml2   outp  outp  vdd  vdd  sg13_lv_pmos  w=4.8u  l=0.65u  as=1.63p  ad=1.63p  ps=10.28u  pd=10.28u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwcs   cs    vss  cparasitic  c=2f
-xwop   outp  vss  cparasitic  c=1f
-xwon   outn  vss  cparasitic  c=1f
-xwb    bias  vss  cparasitic  c=2f
+* Each helper carries 0.83 of a reference unit (14 % of its side), so the
+* diode sits higher and the pair keeps 135 mV of drain-source voltage at ff,
+* 1.14 V, 100 C (78 mV before).  More helper current pushed the unloaded side
+* towards VDD on a 256-LSB overload, and the 1-LSB decision after it came out
+* wrong at ss_cold.
+xmh1   outn  pbias vdd  vdd  sg13_lv_pmos  w=2.5u  l=1u  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+xmh2   outp  pbias vdd  vdd  sg13_lv_pmos  w=2.5u  l=1u  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
 
 .ends preamp

@@ -22,12 +22,4 @@ xp4    qb    q     n2   vdd  sg13_lv_pmos  w=2u    l=0.13u  as=0.68p  ad=0.68p  
 xn3    qb    s     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xn4    qb    q     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwq    q     vss  cparasitic  c=1f
-xwqb   qb    vss  cparasitic  c=1f
-xwn1   n1    vss  cparasitic  c=0.3f
-xwn2   n2    vss  cparasitic  c=0.3f
-
 .ends sr_latch

@@ -12,10 +12,11 @@
 * ------------------------------------------------------------------------------
 * tail: wide for a fast integration phase at ss_cold
 xmt    tail  strobe  vdd   vdd  sg13_lv_pmos  w=8u  l=0.13u  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-* pair: 1.2 um2, about 0.9 mV of offset after the preamplifier gain, and
-* most of the 15 fF on each preamplifier output
-xm1    xn    inp     tail  vdd  sg13_lv_pmos  w=6u  l=0.2u   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
-xm2    xp    inn     tail  vdd  sg13_lv_pmos  w=6u  l=0.2u   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
+* pair: 1.8 um2 for its share of the offset after the preamplifier gain. Its
+* gate is most of the preamplifier output load, which sets the noise estimate,
+* and its kickback the recovery from an overload (11 um recovered too late)
+xm1    xn    inp     tail  vdd  sg13_lv_pmos  w=9u  l=0.2u  as=3.06p  ad=3.06p  ps=18.68u  pd=18.68u
+xm2    xp    inn     tail  vdd  sg13_lv_pmos  w=9u  l=0.2u  as=3.06p  ad=3.06p  ps=18.68u  pd=18.68u
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
@@ -36,14 +37,5 @@ xm6    outp  outn    vss   vss  sg13_lv_nmos  w=1u  l=0.13u  as=0.34p  ad=0.34p 
 xeq    xn    strobe  xp    vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xr3    outn  strobe  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xr4    outp  strobe  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwt    tail  vss  cparasitic  c=1f
-xwxn   xn    vss  cparasitic  c=0.5f
-xwxp   xp    vss  cparasitic  c=0.5f
-xwon   outn  vss  cparasitic  c=1f
-xwop   outp  vss  cparasitic  c=1f
 
 .ends strongarm

@@ -40,8 +40,76 @@ With the lower output common mode at ff_hot the pair kept only 0.1 V of
 drain-source voltage, its gain fell to 1.85 and the noise estimate rose to
 0.66 mV. Loads of 1.05/0.65 um restored a gain of 2.93 and 0.49 mV
 (preamp_noise bench, ff_hot), at the cost of a 0.32 ns output pole at ss_cold.
-The same mechanism still fails at the crossing ff, 1.14 V, 100 C, which is
-listed in signoff/pending.
+The same mechanism failed again at ff, 1.14 V, 100 C (note 1.5).
+
+1.5 Preamplifier out of headroom at 1.14 V and 100 C
+----------------------------------------------------
+
+At 1.14 V and 100 C the diode loads needed about 0.74 V of source-gate
+voltage for gain 3, while the pair's source sat at 0.30 to 0.33 V, so the pair
+kept 78 mV of drain-source voltage at ff and ran in triode. The gain fell to
+1.30 and the noise estimate rose to 0.80 mV (preamp_noise at ff_hot with
+vdd = 1.14). A PMOS helper beside each diode load now carries 14 % of its
+side's current from a second mirror leg of the resistor reference, so the
+loads are wider for the same gain and sit higher. The pair keeps 135 mV at ff,
+1.14 V, 100 C, the gain is 2.1 and the noise 0.37 mV (schematic with 12 fF
+added on each preamplifier output, 2026-12-21). Both cases are rows of
+signoff/wics.toml at vdd = 1.14 and temp = 100.
+
+1.6 Overload recovery after drawing the comparator
+--------------------------------------------------
+
+The comparator bench's step case strobes 1 LSB of the other sign 2.8 ns after
+a 256-LSB overload. On the first drawn comparator it failed at ss_cold, and
+the schematic failed the same way with only 1.5 fF added on each preamplifier
+output. The original preamplifier failed it too with 8 fF added. During the
+overload the loaded side's pair device runs in triode near the common source,
+the unloaded side floats up towards VDD (0.8 to 0.95 V at ss_cold), and the
+StrongARM's kickback at the strobe before adds to the swing, so the outputs
+were still 1 to 10 mV on the wrong side at the strobe. Helper currents above
+about 15 % of a side made the float worse, diode clamps across the outputs or
+to the common source did not help, and poly resistors in place of the helpers
+slowed the output pole to 0.39 ns. The fix raises the tail to 71 uA at tt with
+wider loads, which takes the output pole from 0.33 to 0.20 ns at ss, 1.14 V,
+100 C, and trims the StrongARM pair from 11 to 9 um for less kickback. With
+12 fF added on each output the preamplifier difference at the decisive strobe
+is now 3.9 mV on the right side at ss_cold (schematic, 2026-12-21).
+
+1.7 SR latch as the slow half of the delay
+------------------------------------------
+
+At ss_cold the StrongARM outputs cross VDD/2 about 0.45 ns after the strobe and
+the SR latch takes another 0.35 to 0.46 ns, the rising output through its
+series PMOS being the slower one. Doubling every latch device loaded the
+StrongARM outputs and made the whole delay 0.06 ns worse, so the latch kept its
+sizes.
+
+1.8 Offset attempts
+-------------------
+
+The offset stretch row was missed at 5.01 LSB (3 sigma of 30 samples, tt).
+Each attempt below was run with comparator_offset at tt on the schematic
+(2026-12-21), in LSB of 1.923 mV as the bench then printed, with the delay and
+noise rows met on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Attempt
+     - 3 sigma (LSB)
+   * - Pair 16 um, loads 2.4/0.65 um, helpers 0.6 of a unit, StrongARM pair 11 um
+     - 3.90
+   * - Same with loads 3.0/0.8 um
+     - 3.87
+   * - Pair 18 um, loads 2.4/0.65 um, helpers 0.6 of a unit
+     - 3.71
+   * - Pair 20 um (step recovery 1.16 ns at ss_cold)
+     - 3.55
+   * - Pair 18 um, loads 2.3/0.65 um, helpers 0.43 of a unit
+     - 3.03
+   * - Pair 22 um, loads 4.8/0.65 um, helpers 0.83 of a unit, StrongARM pair 9 um (the design)
+     - 3.01
 
 2 Sampling switch
 =================
@@ -72,8 +140,8 @@ mode now ramps up with the supplies.
 Through the whole analog core (38 drivers, flip-flop load, about 280
 transistors) 220 ns took 178 s, about 48 minutes a corner. The bench builds its
 own netlist, with the reset drivers of each side merged into four drivers of
-the summed size and an inverter as the load on cmp, about 100 transistors. Its
-driver sizes copy those of the top level and must follow them.
+the summed size and an inverter as the load on cmp, about 100 transistors.
+The converting bench of note 2.6 needs every driver again (note 2.7).
 
 2.5 Where the held value is read
 --------------------------------
@@ -87,6 +155,52 @@ specification's 64 dB at tt and ff_hot (63.7 and 62.9 dB), which is not a
 property of the sampled charge. 0.1 ns after the switch opens, the held record
 shows 86 dB at ff_hot (scratch run), so the comparator loading a full-scale
 held input sets the figure, and the ff_hot margin is small (64.04 dB).
+
+2.6 Sampler bench converting as the channel does
+------------------------------------------------
+
+With every bottom plate held in reset the comparator saw the full-scale held
+input at every strobe, which the channel never does after b(0), and its
+kickback set the SFDR (64.11 dB at ff_hot). The bottom plates now follow the
+decisions of the ideal search on each sampled value, and the held sample is
+the top-plate residue at S12 plus the DAC level. The DAC steps on the top
+plates are 3 to 4 % smaller than the real LSB, which is referred to the input
+(1.795 to 1.819 mV against 1.877 mV), because the held sample is attenuated by
+about as much when the preamplifier turns on. Adding the level through the real
+LSB left a few percent of the level itself in the record, whose steps and
+clipping read as distortion (71 to 72 dB). The level is now taken in the
+top-plate LSB, the slope of S2 against S12 over the record, and the reading
+through the real LSB is printed beside it as sfdr_real_lsb_db. The reading
+with the arrays in reset is kept as its own bench, sampler_static.
+
+2.7 Cost of the converting sampler bench
+----------------------------------------
+
+The converting bench needs all 38 drivers, and device evaluation is 88 % of
+its time. Against reltol = 1e-4, trap integration was 21 % faster with twice
+the rms error, trtol = 20 was 30 % faster and moved the held values by
+0.08 LSB, and a smooth strobe source was slower or stopped with "timestep too
+small". None was adopted. Only the first conversion differs from its repeat
+64 conversions later (0.13 LSB at tt), so two conversions are discarded
+instead of eight, which saved 8 %. The bench stays at about its 7-minute CPU
+budget (420, 407 and 459 s at tt, ss_cold and ff_hot, one run at a time), and
+the overrun is listed in signoff/pending.
+
+2.8 Boost device stress from a sharp track edge
+-----------------------------------------------
+
+Driving track straight from an 80 ps source raised the peak oxide voltage of
+xstart (track against cb) to 1.675 V at ff_hot, over the 1.65 V rating. In the
+channel track comes from a flip-flop through wire, so the benches drive it
+through a kit buffer, which gives 1.52 to 1.55 V.
+
+2.9 Switch on-resistance read too early
+---------------------------------------
+
+The switch bench reads the drop across the switch after each step of a
+0.2 mA test current. Read 2.2 ns after the step, the figure moved by 1.8 %
+when read 0.5 ns earlier, so it had not settled. It is now read at 2.5 ns,
+about six time constants at ss_cold.
 
 3 Controller
 ============
@@ -134,8 +248,8 @@ takes 216 s at tt (signoff sim of the dac bench). Against reltol = 1e-4 the top-
 at the strobes moved by at most 0.01 LSB. A 1 ns print step, which would let
 the quiet parts of the slow conversions take large steps, stopped with
 "timestep too small" at the b(0) strobe of the +1 LSB conversion, where the
-comparator resolves 1.8 mV, so the bench stays at 100 ps and over its 3-minute
-budget (listed in signoff/pending).
+comparator resolves 1.8 mV, so the bench stayed at 100 ps (note 4.5 has the
+fix).
 
 4.3 Timestep too small at a close decision
 ------------------------------------------
@@ -146,3 +260,110 @@ dac bench with a 1 ns print step stopped likewise at the b(0) strobe of the
 +1 LSB conversion. Both benches also reached their operating point only through
 ngspice's transient fallback. Every source of these benches starts at zero, so
 they now start the transient from zero (uic), which passed the same point.
+
+4.4 Exact steps tested on one conversion
+----------------------------------------
+
+The dac bench computed its decisions with 1.83 mV, so the -0.9 V conversion
+ended on a residue of about 11 LSB and its last four steps never saw a residue
+near zero, where the exact rows decide codes. The levels are now 0.9 V, for the
+long steps, and +100.4 and -100.6 LSB, with decisions taken in the real LSB,
+and both mid-scale conversions end within 0.62 LSB at every corner.
+exact_strongarm_error_lsb counts only the exact steps whose settled residue is
+under 2 LSB.
+
+4.5 dac bench run time
+----------------------
+
+A 100 ps limit on the time step held 77 % of the steps at the limit through
+the slow conversions. A 1 ns limit takes the run from 31,300 to 10,900 points
+and from 301 to 135 s at tt, and every step error stays within 0.013 LSB of the
+100 ps run (exact error 0.171 against 0.164 LSB). The "timestep too small" of
+note 4.2 did not recur with the present comparator.
+
+4.6 CPU time of a run
+---------------------
+
+ngspice's rusage prints no CPU time on this build, and its analysis time is
+wall time (3.22 s against 1.22 s of CPU with another process on the same
+core). Each deck now prints its own process's user and system time from
+/proc through a shell line at its end, which wics/runtimes.py reads. ngspice
+expands $$ to its own process number, and splits unquoted commas.
+
+5 Comparator layout
+===================
+
+5.1 Off-grid device origins
+---------------------------
+
+Device origins computed in floating point fell off the 5 nm grid, so every
+PCell layer failed the off-grid rules. Every placement is now snapped to 5 nm.
+
+5.2 Minimum metal area
+----------------------
+
+Lone 0.29 um via pads were under the minimum area of each metal (M1.d to
+M4.d). Pads are now 0.31 um, the inner levels of via stacks 0.39 um squares,
+and Metal2 landings 0.31 x 0.52 um.
+
+5.3 Same-net Metal2 notch
+-------------------------
+
+Two drops of the common source 0.32 um apart left a 0.03 um notch and two
+close vias (M2.b, V2.b). Close drops of one net are now merged under one via.
+
+5.4 Ideal elements in the schematic
+-----------------------------------
+
+LVS refused the schematic while it held the estimated wire loads, which are
+ideal elements that cannot be drawn. A drawn block's schematic carries no wire
+loads, because the extraction supplies them.
+
+5.5 Asymmetric coupling flipped every small decision
+----------------------------------------------------
+
+On the first extraction every 1 mV decision came out 0. strobe_b coupled
+1.7 fF to one StrongARM inner node and 0.9 fF to the other, and the tail
+1.4 fF to mid_n against 0.5 fF to mid_p. The core is now mirror-symmetric, with
+shared tracks for mirror pairs, strobe_b fed down the middle and input-pair
+units facing drain to drain.
+
+5.6 Stretched turn-on kick
+--------------------------
+
+Wiring on the enable chain stretched the kick pulse from 0.74 to 1.18 ns, so
+the outputs were still recovering at the first strobe after turn-on. The chain
+now has its own channel, the kick device and pull-up sit beside the inverter
+that drives en_d, and the common source drops straight onto its riser.
+
+5.7 Heavy latch outputs
+-----------------------
+
+About 15 fF of wiring on the StrongARM outputs made the delay 1.29 ns at
+ss_cold against 0.72 ns without it. With the cross-coupled pairs in the middle,
+each NMOS under its PMOS and the gate contacts set back from the drains, the
+wiring fell to about 9 fF.
+
+5.8 Resistor segments overlapping
+---------------------------------
+
+The resistor PCell's segment spacing is the pitch, not the gap, so 0.5 um drew
+overlapping segments. The bias resistor is now 12 series segments of 24 um on
+a 1.5 um pitch.
+
+5.9 Larger devices lengthened the preamplifier outputs
+------------------------------------------------------
+
+Drawn at the sizes of note 1.6, the wiring on mid_p and mid_n grew from 8.4 to
+9.4 fF. The load row is now aligned on the channel below it, the facing drains
+of the input-pair units stand 2 um apart, and a free track separates each net
+of the channel under the pair, which brought the outputs back to 8.2 fF and
+the coupling between them from 1.7 to 1.0 fF (extraction of 2026-12-21).
+
+5.10 Planted fault broke the build
+----------------------------------
+
+The load row was placed from the drains that carry mid_p, so the planted
+input-finger fault moved the row and two Metal4 risers collided, and the
+faulted copy failed to build instead of failing LVS. The row is now placed
+from the xpre.xm2 units, so the faulted layout builds and LVS catches it.

@@ -57,7 +57,7 @@ The findings and their fixes are listed in the following table.
        30 to 50 % of their current.
      - major
      - Drivers sized for 0.15 ns at ss and 1.14 V at both temperatures.
-     - crossing run of the dac bench at ss, 1.14 V, 100 C (not yet run)
+     - crossing run of the dac bench at ss, 1.14 V, 100 C: 1.69 LSB on the 256-LSB step and 0.40 LSB on the last four (Wics crossing corners, section 3)
    * - Model runs priced without their block runs, 127 minutes on two cores.
      - blocker
      - Short block runs inside the model bench, at most 1.5 CPU minutes a run.
@@ -114,7 +114,74 @@ one did not hold. Each is listed in the following table with its outcome.
        the rows switch_gate_stress and boost_device_stress; the kick case
        itself is in no bench yet
 
-3 Changes to the plan
+3 Review of the first channel
+=============================
+
+The first channel was reviewed from runs of the landed project. Each case
+below was seen in a run and fixed at its cause, and the run or row that showed
+it is kept. The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At 1.14 V and 100 C the preamplifier pair kept 78 mV of drain-source
+       voltage at ff and ran in triode: gain 1.30 and noise 0.80 mV
+       (preamp_noise, ff_hot at 1.14 V). At ss, 1.14 V, 100 C the dac bench
+       read a preamplifier gain of 2.16.
+     - major
+     - A PMOS helper beside each diode load carries 14 % of its side's
+       current, so the wider loads sit higher for the same gain. Tail, pair
+       and loads were scaled for the overload recovery that the drawn
+       comparator needs (design notes 1.5 and 1.6).
+     - rows comparator_noise_low_supply_hot and
+       comparator_delay_low_supply_hot (vdd = 1.14, temp = 100 at every
+       corner), crossings run
+   * - The sampler bench held every bottom plate in reset, so the comparator's
+       kickback on a full-scale held input set the SFDR, 0.1 dB above the
+       limit at ff_hot.
+     - major
+     - The bench converts: the bottom plates follow the ideal search on each
+       sampled value, and the held sample is the top-plate residue at S12 plus
+       the DAC level. The reading with the arrays in reset is its own bench.
+     - row sampler_sfdr; sampler_static.sfdr_static_db printed
+   * - The dac bench's decisions used the design LSB, so only one of its
+       three conversions passed through residues under 2 LSB, where the exact
+       rows decide codes.
+     - major
+     - Levels of 0.9 V, +100.4 and -100.6 LSB with decisions in the real LSB.
+       Both mid-scale conversions end within 0.62 LSB at every corner.
+       exact_strongarm_error_lsb counts residues under 2 LSB only.
+     - rows dac_redundant and dac_exact; dac bench prints the end residues
+   * - The benches used three LSBs (1.923, 1.877 and 1.83 mV).
+     - minor
+     - One real LSB, 1 V / (520 + Cp/Cu), in wics/sar.py, written by make into
+       benches/lsb.inc for the decks.
+     - tests/test_sar.py, every bench
+   * - The sign-off took 661 s of wall time and 73 CPU minutes, with the
+       channel, dac and sampler over their shares of a 2-core CI.
+     - major
+     - Every deck prints its own CPU time, and .ci/run prints each run's CPU
+       time, its budget and the total. The dac bench's time-step limit went
+       from 100 ps to 1 ns, and the sampler discards two conversions instead
+       of eight.
+     - .ci/run output; a bench over its budget is listed in signoff/pending
+   * - Once drawn, the comparator missed 1-LSB decisions just after a 256-LSB
+       overload at ss_cold. The schematic failed the same way with 1.5 fF
+       more on each preamplifier output, and the first channel's
+       preamplifier with 8 fF.
+     - major
+     - Preamplifier tail raised to 71 uA at tt with wider loads (output pole
+       0.33 to 0.20 ns at ss, 1.14 V, 100 C) and the StrongARM pair cut from
+       11 to 9 um for less kickback.
+     - comparator_delay in signoff/comparator.toml and signoff/wics.toml on
+       the extracted comparator
+
+4 Changes to the plan
 =====================
 
 The following table lists the changes to ports and sequence made while the
@@ -142,3 +209,11 @@ first channel was built, with their reasons.
      - Its estimated wire loads return to the substrate.
    * - The co-simulation wrapper has two output vectors.
      - The ngspice glue for Verilator passes at most 32 bits of a vector.
+   * - The preamplifier has a PMOS current helper beside each diode load, fed
+       from a second mirror leg of its resistor reference, and runs 71 uA in
+       its tail at tt in place of about 24 uA.
+     - Headroom of the pair at 1.14 V and 100 C, and recovery from a 256-LSB
+       overload with the drawn comparator's wiring (third table).
+   * - The sampler bench converts, and the reading with the arrays in reset
+       is a bench of its own (sampler_static).
+     - Third table, second case.

@@ -10,7 +10,7 @@ from wics import codefit, sar
 LEVELS = -0.9 + 0.12 * np.arange(16)
 
 
-def ideal_codes(levels, lsb=sar.real_lsb(), weights=sar.CODE_WEIGHTS):
+def ideal_codes(levels, lsb=sar.REAL_LSB, weights=sar.CODE_WEIGHTS):
     codes = []
     for level in levels:
         bits = sar.decisions(level / lsb)
@@ -22,7 +22,7 @@ def ideal_codes(levels, lsb=sar.real_lsb(), weights=sar.CODE_WEIGHTS):
 def test_ideal_codes_fit_within_half_lsb():
     error, gain, _ = codefit.fit(LEVELS, ideal_codes(LEVELS))
     assert error <= 0.6
-    assert codefit.lsb_mv(gain) == pytest.approx(sar.real_lsb() * 1e3, rel=2e-3)
+    assert codefit.lsb_mv(gain) == pytest.approx(sar.REAL_LSB * 1e3, rel=2e-3)
 
 
 def test_known_bend_is_reported():
@@ -30,8 +30,9 @@ def test_known_bend_is_reported():
     codes[7] += 5
     error, _, _ = codefit.fit(LEVELS, codes)
 
-    # a 5-code bump on one of 16 points leaves 5 * (1 - 1/16 - ...) from the line
-    assert 4.0 < error < 5.0
+    # a 5-code bump on one of 16 points leaves 5 * (1 - 1/16 - ...) = 4.68 from
+    # the line, give or take the half code of quantization
+    assert 4.0 < error < 5.5
 
 
 def swapped(first, second):

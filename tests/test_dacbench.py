@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from wics import dacbench, schedule
+from wics import dacbench, sar, schedule
 
 LSB = 1.9e-3
 
@@ -34,12 +34,32 @@ def synthetic(fast_error_lsb):
 def test_known_errors_signs_and_lsb():
     known = np.array([3.0, -2.0, 1.0, 0.5, -0.25, 0.1, 0.2, -0.3, 0.05, 0.4])
     time, strobe, signal = synthetic(known)
-    errors, lsb = dacbench.step_errors(time, signal, strobe, 0.6)
-    assert lsb == pytest.approx(LSB, rel=1e-3)
+    settled, _ = dacbench.settled_values(time, signal, strobe, 0.6)
+    assert dacbench.settled_step_lsb(settled) == pytest.approx(LSB, rel=1e-3)
+    errors = dacbench.step_errors(time, signal, strobe, 0.6, lsb=LSB)
     for conversion in range(3):
         assert errors[conversion] == pytest.approx(known, abs=1e-3)
     assert dacbench.worst(errors, dacbench.REDUNDANT_STEPS) == pytest.approx(3.0, abs=1e-3)
     assert dacbench.worst(errors, dacbench.EXACT_STEPS) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_errors_are_in_the_real_lsb_by_default():
+    known = np.full(10, 0.5)
+    time, strobe, signal = synthetic(known)
+    errors = dacbench.step_errors(time, signal, strobe, 0.6)
+    assert errors == pytest.approx(np.full((3, 10), 0.5 * LSB / sar.REAL_LSB), abs=1e-3)
+
+
+def test_levels_end_near_zero_either_side_of_mid_scale():
+    ends = []
+    for phase, _, _, level, bits in dacbench.conversions():
+        residue = level / sar.REAL_LSB
+        for bit, step in zip(bits, sar.STEPS_LSB):
+            residue -= step if bit else -step
+        ends.append((level, residue))
+    near = [level for level, residue in ends if abs(residue) < 1]
+    assert min(near) < 0 < max(near)
+    assert max(abs(level) for level, _ in ends) >= 0.9
 
 
 def test_worst_takes_magnitude_in_either_order():
@@ -57,3 +77,8 @@ def test_missing_strobe_fails():
         dacbench.step_errors(time, signal, strobe, 0.6)
     with pytest.raises(ValueError, match="no strobe"):
         dacbench.step_errors(time, signal, np.zeros_like(strobe), 0.6)
+
+
+def test_flat_settled_record_has_no_lsb():
+    with pytest.raises(ValueError, match="zero"):
+        dacbench.settled_step_lsb(np.zeros((3, 11)))

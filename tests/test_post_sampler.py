@@ -10,75 +10,96 @@ import sys
 import numpy as np
 import pytest
 
-from wics import post_sampler, rawfile, sar
+from wics import post_sampler, rawfile, spectrum, samplerbench, sar, schedule
 
-CONVERSION = 50e-9
-COUNT      = 72
+PERIOD     = schedule.BIT_PERIOD
 SUPPLY     = 1.2
-HELD_AMPLITUDE = 0.9
-SPUR_LEVEL     = 1e-3
-KICK           = 9e-3
+SPUR_LEVEL = 1e-3
+KICK       = 9e-3
+ROWS       = samplerbench.conversions()
+INSTANTS   = samplerbench.sampling_instants()
 
 
 # ------------------------------------------------------------------------------
 # Synthetic bench record
 # ------------------------------------------------------------------------------
-def phase(index):
-    return 2 * np.pi * (index - post_sampler.DISCARDED) / post_sampler.RECORDED
+def sample_phase(index):
+    return 2 * np.pi * samplerbench.FREQUENCY * INSTANTS[index]
 
 
 def held_value(index):
-    """Differential held value of conversion index: sine plus a -60 dBc spur."""
-    return (HELD_AMPLITUDE * np.sin(post_sampler.CYCLES * phase(index) + 0.4)
-            + HELD_AMPLITUDE * SPUR_LEVEL * np.sin(3 * post_sampler.CYCLES * phase(index)))
+    """Differential held value of conversion index: the bench's sample plus an HD3 spur."""
+    sample = ROWS[index][1] * sar.REAL_LSB
+    return sample + samplerbench.AMPLITUDE * SPUR_LEVEL * np.sin(3 * sample_phase(index))
+
+
+def residue_value(index, top_plate_lsb):
+    """Top-plate residue at S12: the held value less the DAC level on the top plates."""
+    bits = ROWS[index][2]
+    return held_value(index) - samplerbench.dac_level_lsb(bits) * top_plate_lsb
 
 
 def first_strobe_value(index):
     """The held value with a turn-on kick of up to KICK volts at the first strobe."""
-    return held_value(index) + KICK * np.sin(3 * post_sampler.CYCLES * phase(index))
+    return held_value(index) + KICK * np.sin(3 * sample_phase(index))
 
 
-def waveforms(count=COUNT, peaks=(1.3, 1.1), falls=(50e-12, 80e-12), conversion=CONVERSION):
-    """Breakpoints of every saved node; peaks and falls are given for sides p, n."""
+def waveforms(count=samplerbench.CONVERSIONS, peaks=(1.3, 1.1), falls=(50e-12, 80e-12),
+              late_track=None, kicked_residue=None, top_plate_lsb=sar.REAL_LSB):
+    """Breakpoints of every saved node; peaks and falls are given for sides p, n.
+
+    late_track: a conversion whose track rises 3 ns early, inside the hold
+    phase before it. kicked_residue: (conversion, volts) added at S12 only.
+    top_plate_lsb: DAC LSB on the top plates, which sets the reading at S2.
+    """
     nodes = {}
 
     def add(node, time, value):
         nodes.setdefault(node, []).append((time, value))
 
+    starts = samplerbench.starts()
     for index in range(count):
-        start = index * conversion + 5e-9
-        close = start + 8e-9
+        start = starts[index]
+        rise = start + schedule.CLOCK_TO_OUT - (3e-9 if index == late_track else 0.0)
+        close = start + 2 * PERIOD + schedule.CLOCK_TO_OUT
+        s12 = start + 12.5 * PERIOD + 0.5e-9
+        extra = kicked_residue[1] if kicked_residue and kicked_residue[0] == index else 0.0
         for side, sign, peak, fall in zip("pn", (1, -1), peaks, falls):
             add(f"v(in_{side})", start, 0.6)
-            # top plate: 0.3 V while tracking, the kicked value up to 12 ns and
-            # the held value from 20 ns on
+            # converting top plate: 0.3 V while tracking, the kicked value at
+            # S2 and the residue from R3 on
             top = f"v(top_{side})"
-            add(top, start, 0.3)
+            add(top, rise, 0.3)
             add(top, close, 0.3)
-            add(top, close + 0.2e-9, 0.6 + sign * first_strobe_value(index) / 2)
-            add(top, start + 12e-9, 0.6 + sign * first_strobe_value(index) / 2)
-            add(top, start + 20e-9, 0.6 + sign * held_value(index) / 2)
-            add(top, start + conversion - 1e-9, 0.6 + sign * held_value(index) / 2)
+            early = first_strobe_value(index)
+            residue = residue_value(index, top_plate_lsb)
+            add(top, close + 0.2e-9, 0.6 + sign * early / 2)
+            add(top, start + 3 * PERIOD, 0.6 + sign * early / 2)
+            add(top, start + 4 * PERIOD, 0.6 + sign * residue / 2)
+            add(top, s12 - 0.2e-9, 0.6 + sign * residue / 2)
+            add(top, s12, 0.6 + sign * (residue + extra) / 2)
+            add(top, s12 + 0.2e-9, 0.6 + sign * residue / 2)
             # gate: boosted while tracking, falling linearly after track falls
             gate = f"v(xsw_{side}.gate)"
-            add(gate, start - 1e-9, 0.0)
-            add(gate, start, 1.5)
-            add(gate, start + 0.1e-9, 0.6 + peak)
-            add(gate, start + 0.2e-9, 1.5)
+            add(gate, rise - 1e-9, 0.0)
+            add(gate, rise, 1.5)
+            add(gate, rise + 0.1e-9, 0.6 + peak)
+            add(gate, rise + 0.2e-9, 1.5)
             add(gate, close + 20e-12, 1.5)
             add(gate, close + 20e-12 + fall, 0.0)
-        add("v(track)", start - 0.05e-9, 0.0)
-        add("v(track)", start + 0.05e-9, SUPPLY)
-        add("v(track)", close - 0.05e-9, SUPPLY)
-        add("v(track)", close + 0.05e-9, 0.0)
-        # a strobe inside the tracking phase must be skipped
-        for offset in (3e-9, 10e-9):
-            add("v(strobe)", start + offset - 0.05e-9, 0.0)
-            add("v(strobe)", start + offset + 0.05e-9, SUPPLY)
-            add("v(strobe)", start + offset + 1e-9, SUPPLY)
-            add("v(strobe)", start + offset + 1.1e-9, 0.0)
+        add("v(track)", rise - 0.04e-9, 0.0)
+        add("v(track)", rise + 0.04e-9, SUPPLY)
+        add("v(track)", close - 0.04e-9, SUPPLY)
+        add("v(track)", close + 0.04e-9, 0.0)
+        # a strobe every bit cycle, those inside the tracking phase skipped
+        for cycle in range(schedule.CYCLES):
+            edge = start + (cycle + 0.5) * PERIOD + 0.5e-9
+            add("v(strobe)", edge - 0.025e-9, 0.0)
+            add("v(strobe)", edge + 0.025e-9, SUPPLY)
+            add("v(strobe)", edge + PERIOD / 2 - 0.1e-9, SUPPLY)
+            add("v(strobe)", edge + PERIOD / 2 - 0.05e-9, 0.0)
 
-    end = count * conversion + 10e-9
+    end = starts[-1] + schedule.CYCLES * PERIOD
     add("v(vdd)", 0.0, SUPPLY)
     for side in "pn":
         add(f"v(xsw_{side}.ct)", 0.0, SUPPLY)
@@ -117,14 +138,59 @@ def test_held_record_gives_known_sfdr(tmp_path):
     assert values["sfdr_db"] == pytest.approx(60.0, abs=0.05)
     assert values["sndr_db"] == pytest.approx(60.0, abs=0.05)
     assert values["spur_bin"] == 5
-    assert values["held_amplitude_mv"] == pytest.approx(900.0, rel=1e-3)
+    assert values["held_amplitude_mv"] == pytest.approx(1e3 * samplerbench.AMPLITUDE, rel=1e-3)
+    assert values["sfdr_real_lsb_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_static_reading_is_the_top_plates_at_s12():
+    # with no DAC level added, the S12 reading of the synthetic record is the
+    # residue alone, a sawtooth whose harmonics sit far above the sine's spur
+    vectors = waveforms()
+    static = post_sampler.static_figures(vectors)
+    residue = post_sampler.strobe_readings(vectors)[4]
+    expected = spectrum.analyse(residue, post_sampler.CYCLES)
+    assert static["sfdr_static_db"] == pytest.approx(expected.sfdr_db, abs=1e-9)
+    assert static["sfdr_static_db"] < post_sampler.figures(vectors)["sfdr_db"] - 10
+
+
+def test_static_reading_fails_on_a_missing_raw_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["post_sampler", "static"])
+    with pytest.raises(rawfile.RawFileError):
+        post_sampler.main()
+
+
+@pytest.mark.parametrize("ratio", [0.97, 1.03])
+def test_dac_level_is_taken_in_the_top_plate_lsb(ratio):
+    values = post_sampler.figures(waveforms(top_plate_lsb=ratio * sar.REAL_LSB))
+    assert values["top_plate_lsb_mv"] == pytest.approx(1e3 * ratio * sar.REAL_LSB, rel=1e-3)
+    assert values["sfdr_db"] == pytest.approx(60.0, abs=0.05)
+    assert values["first_strobe_kick_lsb"] == pytest.approx(KICK / sar.REAL_LSB, rel=0.02)
+    # through the real LSB the DAC levels of the clipped samples are 3 % off
+    assert abs(values["sfdr_real_lsb_db"] - 60.0) > 0.5
+
+
+def test_residues_and_sample_error():
+    # The residues alone hold a sawtooth of the DAC levels, and only the sum with
+    # the level, with its sign, restores the clean sine.
+    values = post_sampler.figures(waveforms())
+    assert values["residue_s12_lsb"] < 2.0
+    assert values["sample_error_lsb"] == pytest.approx(SPUR_LEVEL * samplerbench.AMPLITUDE / sar.REAL_LSB, rel=0.02)
+
+
+def test_residue_at_s12_is_reported():
+    index = next(index for index, (_, sample, _) in enumerate(ROWS)
+                 if index >= post_sampler.DISCARDED and abs(sample) < 100)
+    values = post_sampler.figures(waveforms(kicked_residue=(index, 12 * sar.REAL_LSB)))
+    assert 11.0 < values["residue_s12_lsb"] < 13.5
 
 
 def test_first_strobe_reading_and_kick():
     values = post_sampler.figures(waveforms())
-    # HD3 of 0.9 mV plus 9 mV at the first strobe, against 0.9 V
-    assert values["sfdr_first_strobe_db"] == pytest.approx(20 * math.log10(0.9 / 9.9e-3), abs=0.05)
-    assert values["first_strobe_kick_lsb"] == pytest.approx(KICK / sar.real_lsb(), rel=1e-3)
+    # HD3 of 1 mV plus 9 mV at the first strobe, against 1 V
+    assert values["sfdr_first_strobe_db"] == pytest.approx(20 * math.log10(1.0 / 10e-3), abs=0.05)
+    assert values["first_strobe_kick_lsb"] == pytest.approx(KICK / sar.REAL_LSB, rel=0.02)
+    assert values["top_plate_lsb_mv"] == pytest.approx(1e3 * sar.REAL_LSB, rel=1e-3)
 
 
 @pytest.mark.parametrize("peaks", [(1.3, 1.1), (1.1, 1.3)])
@@ -144,8 +210,8 @@ def test_held_values_taken_at_first_strobe_after_opening():
     vectors = waveforms()
     time = vectors["time"]
     instants = post_sampler.sample_instants(time, vectors["v(track)"], vectors["v(strobe)"], SUPPLY / 2)
-    first = post_sampler.DISCARDED * CONVERSION + 5e-9 + 10e-9
-    assert instants[0] == pytest.approx(first, abs=1e-15)
+    first = samplerbench.starts()[post_sampler.DISCARDED] + 2.5 * PERIOD + 0.5e-9
+    assert instants[0] == pytest.approx(first, abs=1e-13)
     assert len(instants) == post_sampler.RECORDED
 
 
@@ -154,12 +220,20 @@ def test_held_values_taken_at_first_strobe_after_opening():
 # ------------------------------------------------------------------------------
 def test_hold_phase_shorter_than_s12_fails():
     with pytest.raises(post_sampler.BenchError, match="ends before S12"):
-        post_sampler.figures(waveforms(conversion=45e-9))
+        post_sampler.figures(waveforms(late_track=post_sampler.DISCARDED + 5))
 
 
 def test_too_few_conversions_fail():
-    with pytest.raises(post_sampler.BenchError, match="71 samples"):
-        post_sampler.figures(waveforms(count=71))
+    count = samplerbench.CONVERSIONS - 1
+    with pytest.raises(post_sampler.BenchError, match=f"{count} samples"):
+        post_sampler.figures(waveforms(count=count))
+
+
+def test_record_off_the_schedule_fails():
+    vectors = waveforms()
+    vectors["time"] = vectors["time"] + 2e-9
+    with pytest.raises(post_sampler.BenchError, match="schedule"):
+        post_sampler.figures(vectors)
 
 
 def test_missing_vector_fails():

@@ -9,7 +9,9 @@ import numpy as np
 from wics import sar, schedule
 from wics.waveform import crossings
 
-LEVELS_V     = (0.9, sar.real_lsb(), -0.9)
+# A full-scale level for the long steps, and one level each side of mid-scale
+# whose residue ends within 1 LSB, so the last steps are strobed near zero.
+LEVELS_V     = (0.9, 100.4 * sar.REAL_LSB, -100.6 * sar.REAL_LSB)
 SLOW_FACTOR  = 16
 FAST_START   = 20e-9
 SLOW_START   = 190e-9
@@ -21,7 +23,7 @@ EXACT_STEPS     = range(7, 11)
 
 def conversions():
     """(phase, start, period, level, bits) of every conversion, fast then slow."""
-    lsb = sar.real_lsb()
+    lsb = sar.REAL_LSB
     rows = []
     for phase, first, period in (("fast", FAST_START, schedule.BIT_PERIOD),
                                  ("slow", SLOW_START, SLOW_FACTOR * schedule.BIT_PERIOD)):
@@ -105,20 +107,21 @@ def settled_values(time, signal, strobe, threshold):
     return np.array(settled), np.array(fast)
 
 
-def step_errors(time, differential, strobe, threshold, lsb=None):
-    """DAC error at strobe after each step, fast against slow, in LSB.
-
-    Returns (errors, lsb): errors[conversion][step - 1] for steps 1..10, and the
-    LSB, found from the settled 256-LSB step unless given.
-    """
-    settled, fast = settled_values(time, differential, strobe, threshold)
-    if lsb is None:
-        first_step = np.abs(settled[:, 0] - settled[:, 1]) / sar.STEPS_LSB[0]
-        lsb = float(np.mean(first_step))
+def settled_step_lsb(settled):
+    """LSB from the settled 256-LSB step of every conversion."""
+    lsb = float(np.mean(np.abs(settled[:, 0] - settled[:, 1]))) / sar.STEPS_LSB[0]
     if not lsb > 0:
         raise ValueError("the settled 256-LSB step is zero")
-    errors = (fast[:, 1:] - settled[:, 1:]) / lsb
-    return errors, lsb
+    return lsb
+
+
+def step_errors(time, differential, strobe, threshold, lsb=sar.REAL_LSB):
+    """DAC error at strobe after each step, fast against slow, in LSB.
+
+    errors[conversion][step - 1] for steps 1..10.
+    """
+    settled, fast = settled_values(time, differential, strobe, threshold)
+    return (fast[:, 1:] - settled[:, 1:]) / lsb
 
 
 def worst(errors, steps):

@@ -7,13 +7,14 @@ import sys
 
 import numpy as np
 
-from wics import rawfile, sar, schedule, spectrum
+from wics import rawfile, samplerbench, sar, schedule, spectrum
 from wics.waveform import crossings
 
 RAW_FILE     = "sampler.raw"
-DISCARDED    = 8
-RECORDED     = 64
-CYCLES       = 23
+STATIC_RAW_FILE = "sampler_static.raw"
+DISCARDED    = samplerbench.DISCARDED
+RECORDED     = samplerbench.RECORDED
+CYCLES       = samplerbench.CYCLES
 SIDES        = ("p", "n")
 
 # The held value is read at the strobe of the last decision (S12), ten bit
@@ -21,6 +22,10 @@ SIDES        = ("p", "n")
 # turn-on, a transient that b(0) absorbs in its redundancy; that reading is
 # printed apart, with its distance from the settled value.
 LATE_CYCLES  = 10
+
+# A track edge further than this from the schedule means that the stimulus
+# and the decisions of the post step disagree.
+SCHEDULE_TOLERANCE = 0.5e-9
 
 # gate oxide checks: (gate node, nodes across the oxide)
 MAIN_SWITCH = ("gate", ("top", "in"))
@@ -49,6 +54,9 @@ def sample_instants(time, track, strobe, threshold):
     strobes = crossings(time, strobe, threshold, rising=True)
     if len(openings) != DISCARDED + RECORDED:
         raise BenchError(f"{len(openings)} samples taken, expected {DISCARDED + RECORDED}")
+    scheduled = samplerbench.starts() + 2 * schedule.BIT_PERIOD + schedule.CLOCK_TO_OUT
+    if np.max(np.abs(openings - scheduled)) > SCHEDULE_TOLERANCE:
+        raise BenchError("track falls away from the schedule of the generated stimulus")
     instants = []
     for opening in openings:
         later = strobes[strobes > opening]
@@ -104,7 +112,32 @@ def gate_fall_ns(time, gate, openings, window=1e-9):
     return worst * 1e9
 
 
-def figures(vectors):
+def dac_levels_lsb():
+    """DAC level after the last step of each recorded conversion, in LSB."""
+    rows = samplerbench.conversions()[DISCARDED:]
+    return np.array([samplerbench.dac_level_lsb(bits) for _, _, bits in rows], float)
+
+
+def top_plate_lsb(early, residue, levels_lsb):
+    """DAC LSB on the top plates, in volts, and what it leaves at S2.
+
+    At S2 no DAC step has been taken, so the top plates hold the sample plus the
+    preamplifier turn-on kick, and at S12 the sample less the DAC level. The LSB
+    is the least-squares slope of their difference against the level, and the
+    rest is the kick.
+    """
+    difference = early - residue
+    lsb = float(np.dot(levels_lsb, difference) / np.dot(levels_lsb, levels_lsb))
+    if not lsb > 0:
+        raise BenchError(f"top-plate LSB of {lsb:.3g} V is not positive")
+    return lsb, difference - lsb * levels_lsb
+
+
+def strobe_readings(vectors):
+    """Top-plate difference at S2 and at S12 of each recorded conversion.
+
+    Returns (time, track, threshold, S2 readings, S12 readings).
+    """
     time = rawfile.vector(vectors, "time")
     track = rawfile.vector(vectors, "v(track)")
     strobe = rawfile.vector(vectors, "v(strobe)")
@@ -112,13 +145,29 @@ def figures(vectors):
     threshold = 0.5 * float(supply[-1])
     if not threshold > 0.3:
         raise BenchError(f"supply ends at {supply[-1]:.3f} V")
-
     differential = rawfile.vector(vectors, "v(top_p)") - rawfile.vector(vectors, "v(top_n)")
     first = sample_instants(time, track, strobe, threshold)
-    held = np.interp(late_instants(time, track, first, threshold), time, differential)
-    early = np.interp(first, time, differential)
+    late = late_instants(time, track, first, threshold)
+    return time, track, threshold, np.interp(first, time, differential), np.interp(late, time, differential)
+
+
+def figures(vectors):
+    time, track, threshold, early, residue = strobe_readings(vectors)
+    levels = dac_levels_lsb()
+    lsb, kick = top_plate_lsb(early, residue, levels)
+
+    # held sample: the residue at S12 plus the DAC level on the top plates
+    # The DAC steps on the top plates are a few percent smaller than the real
+    # LSB, which is referred to the input, so the level is taken in the
+    # top-plate LSB. Through the real LSB the reading would carry a few percent
+    # of the DAC level itself, whose clipping and steps show as distortion.
+    held = residue + levels * lsb
     result = spectrum.analyse(held, CYCLES)
+    through_real_lsb = spectrum.analyse(residue + levels * sar.REAL_LSB, CYCLES)
     first_result = spectrum.analyse(early, CYCLES)
+
+    samples = np.array([sample for _, sample, _ in samplerbench.conversions()[DISCARDED:]])
+    inside = np.abs(samples) < sar.CODE_MAX / 2
 
     openings = crossings(time, track, threshold, rising=False)
     gate_stress = boost_stress = fall = 0.0
@@ -133,19 +182,40 @@ def figures(vectors):
         "sndr_db": result.sndr_db,
         "spur_bin": result.spur_bin,
         "held_amplitude_mv": 1e3 * np.sqrt(2 * result.signal_power),
+        "top_plate_lsb_mv": 1e3 * lsb,
+        "sfdr_real_lsb_db": through_real_lsb.sfdr_db,
+        "sample_error_lsb": float(np.max(np.abs(held - samples * lsb))) / sar.REAL_LSB,
+        "residue_s12_lsb": float(np.max(np.abs(residue[inside]))) / sar.REAL_LSB,
         "sfdr_first_strobe_db": first_result.sfdr_db,
-        "first_strobe_kick_lsb": float(np.max(np.abs(early - held))) / sar.real_lsb(),
+        "first_strobe_kick_lsb": float(np.max(np.abs(kick))) / sar.REAL_LSB,
         "gate_stress_v": gate_stress,
         "boost_stress_v": boost_stress,
         "gate_fall_ns": fall,
     }
 
 
+def static_figures(vectors):
+    """Held record of the bench with the arrays in reset: the top plates at S12."""
+    held = strobe_readings(vectors)[4]
+    result = spectrum.analyse(held, CYCLES)
+    return {
+        "sfdr_static_db": result.sfdr_db,
+        "sndr_static_db": result.sndr_db,
+        "spur_static_bin": result.spur_bin,
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    values = figures(rawfile.read(os.path.join(folder, RAW_FILE)))
+    static = sys.argv[1:] == ["static"]
+    if sys.argv[1:] and not static:
+        raise BenchError(f"unknown argument {' '.join(sys.argv[1:])}")
+    if static:
+        values = static_figures(rawfile.read(os.path.join(folder, STATIC_RAW_FILE)))
+    else:
+        values = figures(rawfile.read(os.path.join(folder, RAW_FILE)))
     for name, value in values.items():
-        print(f"{name} = {value:.4g}" if name != "spur_bin" else f"{name} = {value}")
+        print(f"{name} = {value}" if name.endswith("_bin") else f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,24 +1,83 @@
 # ==============================================================================
 # runtimes.py
-# Wall time of each bench run of a sign-off
+# Wall and CPU time of each bench run of a sign-off
 # ==============================================================================
 import glob
 import os
+import re
 import sys
+
+# A deck prints its own CPU time as the last lines of its control section:
+#   shell cut -d " " -f "2,14,15" /proc/$$/stat
+# which ngspice expands to its own process and cut shows as "(ngspice) U S",
+# user and system time in clock ticks.
+CPU_LINE = re.compile(r"^\(ngspice\) (\d+) (\d+)\s*$", re.MULTILINE)
+
+# CPU budget of one run, in seconds
+BUDGET_S = {
+    "channel":           600,
+    "dac":               360,
+    "sampler":           420,
+    "comparator":        18,
+    "preamp_noise":      18,
+    "comparator_offset": 18,
+    "switch":            18,
+}
+
+
+def cpu_seconds(log_text, ticks_per_second=None):
+    """CPU time that the run log reports, or None when it reports none."""
+    found = CPU_LINE.findall(log_text)
+    if not found:
+        return None
+    ticks = ticks_per_second or os.sysconf("SC_CLK_TCK")
+    user, system = found[-1]
+    return (int(user) + int(system)) / ticks
 
 
 def runs(folder):
-    """(bench, run, seconds) for every run folder below folder/spec."""
+    """(bench, run, wall seconds, CPU seconds) for every run folder below folder/spec.
+
+    A time that cannot be read is None.
+    """
     rows = []
     for deck in sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "run.sp"))):
         run_folder = os.path.dirname(deck)
+        bench = os.path.basename(os.path.dirname(run_folder))
+        run = os.path.basename(run_folder)
         log = os.path.join(run_folder, "run.log")
         if not os.path.isfile(log):
-            rows.append((os.path.basename(os.path.dirname(run_folder)), os.path.basename(run_folder), None))
+            rows.append((bench, run, None, None))
             continue
-        seconds = os.path.getmtime(log) - os.path.getmtime(deck)
-        rows.append((os.path.basename(os.path.dirname(run_folder)), os.path.basename(run_folder), seconds))
+        with open(log, errors="replace") as handle:
+            cpu = cpu_seconds(handle.read())
+        rows.append((bench, run, os.path.getmtime(log) - os.path.getmtime(deck), cpu))
     return rows
+
+
+def report(rows):
+    """Table of the runs, their budgets and the CPU total, as lines."""
+    lines = [f"{'bench':<20} {'run':<28} {'wall s':>8} {'CPU s':>9} {'budget s':>9}"]
+    unread = 0
+    total = 0.0
+    for bench, run, wall, cpu in rows:
+        shown_wall = "no log" if wall is None else f"{wall:.1f}"
+        if cpu is None:
+            unread += 1
+            shown_cpu = "not read"
+        else:
+            total += cpu
+            shown_cpu = f"{cpu:.1f}"
+        budget = BUDGET_S.get(bench)
+        mark = ""
+        if budget is not None and cpu is not None and cpu > budget:
+            mark = "  over budget"
+        shown_budget = "" if budget is None else f"{budget}"
+        lines.append(f"{bench:<20} {run:<28} {shown_wall:>8} {shown_cpu:>9} {shown_budget:>9}{mark}")
+    lines.append(f"CPU total of {len(rows) - unread} runs: {total:.1f} s ({total / 60:.1f} min)")
+    if unread:
+        lines.append(f"CPU time not read for {unread} of {len(rows)} runs; the total leaves them out")
+    return lines
 
 
 def main():
@@ -26,10 +85,7 @@ def main():
     rows = runs(folder)
     if not rows:
         sys.exit(f"runtimes: no bench runs below {folder}")
-    print(f"{'bench':<20} {'run':<20} {'wall s':>8}")
-    for bench, run, seconds in rows:
-        shown = "no log" if seconds is None else f"{seconds:8.1f}"
-        print(f"{bench:<20} {run:<20} {shown:>8}")
+    print("\n".join(report(rows)))
 
 
 if __name__ == "__main__":

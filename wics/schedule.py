@@ -55,11 +55,12 @@ def clock_points(starts_periods, stop):
     return clock
 
 
-def controller_sources(conversions, idle_start):
+def controller_sources(conversions, idle_start, buffer_delay=0.0):
     """PWL sources for track, pre_en and every DAC level.
 
     conversions: list of (start R0, period, bits). Before idle_start the
-    controller is idle in its reset state.
+    controller is idle in its reset state. buffer_delay: track and pre_en lead
+    by this much, for a bench that passes them through a buffer.
     """
     pwl = {"track": Pwl(0), "pre_en": Pwl(0)}
     for side in ("p", "n"):
@@ -70,7 +71,7 @@ def controller_sources(conversions, idle_start):
     for start, period, bits in conversions:
         edges = conversion_edges(start, period)
         states = sar.levels(bits)
-        logic = CLOCK_TO_OUT
+        logic = CLOCK_TO_OUT - buffer_delay
         dac = CLOCK_TO_OUT + DAC_GATE
         pwl["track"].set(edges[0] + logic, 1)
         pwl["pre_en"].set(edges[0] + logic, 0)

@@ -1,0 +1,58 @@
+# ==============================================================================
+# test_runtimes.py
+# CPU time read from bench run logs
+# ==============================================================================
+import os
+
+import pytest
+
+from wics import runtimes
+
+LOG = """Circuit: * run at tt, 1.2 v, 27 c
+No. of Data Rows : 31291
+binary raw file "dac.raw"
+(ngspice) 13250 75
+Note: Simulation executed from .control section
+"""
+
+
+def make_run(folder, bench, run, log):
+    path = folder / "spec" / bench / run
+    path.mkdir(parents=True)
+    (path / "run.sp").write_text("* deck\n")
+    if log is not None:
+        (path / "run.log").write_text(log)
+
+
+def test_cpu_is_user_plus_system():
+    assert runtimes.cpu_seconds(LOG, ticks_per_second=100) == pytest.approx(133.25)
+    assert runtimes.cpu_seconds(LOG, ticks_per_second=1000) == pytest.approx(13.325)
+
+
+def test_last_cpu_line_counts():
+    text = LOG + "(ngspice) 20000 100\n"
+    assert runtimes.cpu_seconds(text, ticks_per_second=100) == pytest.approx(201.0)
+
+
+@pytest.mark.parametrize("text", ["", "(ngspice)\n", "(ngspice) 12 x\n", "cut: /proc/1/stat: no such file\n"])
+def test_missing_or_garbled_cpu_line_is_unread(text):
+    assert runtimes.cpu_seconds(text, ticks_per_second=100) is None
+
+
+def test_report_marks_unread_runs_and_budget(tmp_path):
+    ticks = os.sysconf("SC_CLK_TCK")
+    make_run(tmp_path, "dac", "tt", f"(ngspice) {400 * ticks} 0\n")
+    make_run(tmp_path, "sampler", "tt", f"(ngspice) {100 * ticks} {20 * ticks}\n")
+    make_run(tmp_path, "comparator", "tt", "no cpu line\n")
+    make_run(tmp_path, "channel", "tt", None)
+    rows = runtimes.runs(tmp_path)
+    assert [(bench, cpu) for bench, _, _, cpu in rows] == [
+        ("channel", None), ("comparator", None), ("dac", pytest.approx(400.0)), ("sampler", pytest.approx(120.0))]
+    lines = runtimes.report(rows)
+    dac = next(line for line in lines if line.startswith("dac"))
+    sampler = next(line for line in lines if line.startswith("sampler"))
+    comparator = next(line for line in lines if line.startswith("comparator"))
+    assert "over budget" in dac and "over budget" not in sampler
+    assert comparator.split()[3:5] == ["not", "read"]
+    assert any("CPU total of 2 runs: 520.0 s" in line for line in lines)
+    assert any("not read for 2 of 4 runs" in line for line in lines)
