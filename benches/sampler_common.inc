@@ -2,6 +2,11 @@
 * sampler_common.inc
 * Supplies, input, timing, switches and comparator of both sampler benches
 * ==============================================================================
+* The top plates float while a conversion holds. A 1 Tohm shunt on every node
+* (1 pA at 1 V, 2.7 s on the array) carried the run through a close decision at
+* ff_hot, where it stopped with "timestep too small".
+.options rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------

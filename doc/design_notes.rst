@@ -202,6 +202,19 @@ The switch bench reads the drop across the switch after each step of a
 when read 0.5 ns earlier, so it had not settled. It is now read at 2.5 ns,
 about six time constants at ss_cold.
 
+2.10 Timestep too small in the converting sampler bench
+-------------------------------------------------------
+
+At ff_hot the converting sampler bench stopped with "timestep too small" at
+2.915 us, at a strobe late in a conversion whose residue was about 0.2 LSB,
+after the real LSB had moved to 1.8612 mV and with it every decision of the
+stimulus. Limiting the maximum order of the integration did not help. Halving
+the largest time step or a 1 Tohm shunt on every node each carried the run
+through with the same figures (81.43 and 81.37 dB). The top plates float while
+a conversion holds, so the shunt (1 pA at 1 V) is kept, which costs no time
+(619 s of CPU for the whole run against 620 s with the halved step, four runs at
+once).
+
 3 Controller
 ============
 
@@ -289,6 +302,20 @@ wall time (3.22 s against 1.22 s of CPU with another process on the same
 core). Each deck now prints its own process's user and system time from
 /proc through a shell line at its end, which wics/runtimes.py reads. ngspice
 expands $$ to its own process number, and splits unquoted commas.
+
+4.7 DAC error at strobe grew with the larger preamplifier
+--------------------------------------------------------
+
+With the preamplifier of notes 1.5 and 1.6 the error at the strobe of the
+256-LSB step rose from 0.86 to 2.96 LSB at ss_cold and the last four steps'
+from 0.22 to 0.36 LSB (dac bench with the comparator as its schematic, the
+first channel's preamplifier and StrongARM against the present ones, same
+stimulus, 2026-12-21). The array, drivers and references are the same, so the
+difference comes from the comparator's input, most likely the larger pair's
+gate charge that the floating top plates share while the preamplifier is still
+recovering from the step. This was not isolated further. Both rows keep their
+limits at every corner and crossing, but the exact steps miss the 0.35 LSB
+design target at ss_cold (0.39 LSB on the extracted comparator).
 
 5 Comparator layout
 ===================

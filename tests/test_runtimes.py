@@ -56,3 +56,16 @@ def test_report_marks_unread_runs_and_budget(tmp_path):
     assert comparator.split()[3:5] == ["not", "read"]
     assert any("CPU total of 2 runs: 520.0 s" in line for line in lines)
     assert any("not read for 2 of 4 runs" in line for line in lines)
+
+
+def test_main_reports_each_folder_and_fails_on_an_empty_one(tmp_path, monkeypatch, capsys):
+    ticks = os.sysconf("SC_CLK_TCK")
+    make_run(tmp_path / "wics", "dac", "tt", f"(ngspice) {100 * ticks} 0\n")
+    make_run(tmp_path / "comparator", "comparator", "tt", f"(ngspice) {3 * ticks} 0\n")
+    monkeypatch.setattr("sys.argv", ["runtimes", str(tmp_path / "wics"), str(tmp_path / "comparator")])
+    runtimes.main()
+    out = capsys.readouterr().out
+    assert "CPU total of the bench runs above: 103.0 s" in out
+    monkeypatch.setattr("sys.argv", ["runtimes", str(tmp_path / "missing")])
+    with pytest.raises(SystemExit):
+        runtimes.main()

@@ -81,11 +81,17 @@ def report(rows):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/wics"
-    rows = runs(folder)
-    if not rows:
-        sys.exit(f"runtimes: no bench runs below {folder}")
-    print("\n".join(report(rows)))
+    folders = sys.argv[1:] or ["build/signoff/wics"]
+    total = 0.0
+    for folder in folders:
+        rows = runs(folder)
+        if not rows:
+            sys.exit(f"runtimes: no bench runs below {folder}")
+        print(f"---- {folder} ----")
+        print("\n".join(report(rows)))
+        total += sum(cpu for _, _, _, cpu in rows if cpu is not None)
+    if len(folders) > 1:
+        print(f"CPU total of the bench runs above: {total:.1f} s ({total / 60:.1f} min)")
 
 
 if __name__ == "__main__":
