@@ -71,8 +71,9 @@ overridden.
 =========
 
 All four benches were run at every crossing on 2026-12-21 with
-``make crossings CROSSING_JOBS=8`` on commit c7a262e, with the comparator as its Magic extraction
-(parasitics "c") and every other block as its schematic. signoff prints "met
+``make crossings CROSSING_JOBS=8``, on the working tree that was then committed
+as c7a262e, with the comparator as its Magic extraction (parasitics "c") and
+every other block as its schematic. signoff prints "met
 on the schematic" for these rows because the kit cells of the testbenches are
 schematics; its cells.spice names the comparator as extracted. Every row is
 met at every crossing.
