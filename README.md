@@ -31,7 +31,9 @@ All figures below come from one run of `.ci/run` (`make test`, which runs
 clone of commit 856bba9 with an empty HOME, on 2026-12-21, on 8 cores. Its
 verdicts were SIGNOFF PASS for the comparator and SIGNOFF OPEN for the channel,
 whose open rows are only the model, controller and flow rows listed in
-signoff/pending. The comparator is simulated as its Magic extraction
+signoff/pending. That list also holds the two faults still to come and the CPU
+budgets that were missed. A second run of the same sources at commit f6c6266
+gave the same figures. The comparator is simulated as its Magic extraction
 (parasitics "c") in every bench, and every other block as its schematic. Limits
 are the specification's. Margin is taken at the worst corner.
 
