@@ -8,8 +8,9 @@ SIGNOFF ?= signoff
 .PHONY: all deps gmid cosim netlists test pytest signoff channel clean
 
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED = circuits/cdac.sp circuits/wics.sp circuits/wics_controller.sp benches/lsb.inc \
-            benches/dac_stimulus.inc benches/channel_stimulus.inc benches/sampler_stimulus.inc \
+GENERATED = circuits/cdac.sp circuits/wics.sp circuits/wics_controller.sp benches/lsb.inc benches/timing.inc \
+            benches/dac_stimulus.inc benches/dac_coarse_stimulus.inc benches/channel_stimulus.inc \
+            benches/sampler_stimulus.inc \
             benches/sampler_arrays.inc benches/sampler_static_arrays.inc
 SCHEDULE  = wics/schedule.py wics/delays.py wics/delays.toml
 
@@ -32,8 +33,14 @@ circuits/wics_controller.sp: wics/make_controller.py wics/delays.py wics/delays.
 benches/dac_stimulus.inc: wics/dacbench.py $(SCHEDULE) wics/sar.py
 	$(PYTHON) -m wics.dacbench $@
 
+benches/dac_coarse_stimulus.inc: wics/dacbench.py $(SCHEDULE) wics/sar.py
+	$(PYTHON) -m wics.dacbench $@ dac_coarse
+
 benches/channel_stimulus.inc: wics/channelbench.py $(SCHEDULE)
 	$(PYTHON) -m wics.channelbench $@
+
+benches/timing.inc: wics/benchtiming.py wics/delays.py wics/delays.toml
+	$(PYTHON) -m wics.benchtiming $@
 
 benches/lsb.inc: wics/sar.py
 	$(PYTHON) -m wics.sar $@
@@ -56,8 +63,15 @@ benches/sampler_static_arrays.inc: wics/samplerbench.py wics/make_top.py
 flow:
 	$(PYTHON) -m wics.flowbench
 
-# renews the delay table from a fresh flow run, then what is generated from it
-delays:
+# renews the delay table: the cmp arrival from the comparator bench at the slow
+# corners, then a fresh flow run constrained to it, then what is generated
+ARRIVAL_RUNS = build/arrival/spec/comparator
+ARRIVAL_FROM = ss_cold and at ss_cold with 1.14 V, 100 C (signoff sim of the comparator bench)
+
+delays: all
+	$(SIGNOFF) sim signoff/wics.toml comparator --corner ss_cold -j 2 --out build/arrival
+	$(PYTHON) -m wics.flowreport wics/delays.toml --arrival "$(ARRIVAL_FROM)" \
+	    $(ARRIVAL_RUNS)/ss_cold/run.log $(ARRIVAL_RUNS)/ss_cold_temp_100_vdd_1.14/run.log
 	flow/run.sh
 	$(PYTHON) -m wics.flowreport wics/delays.toml
 	$(MAKE) netlists
@@ -126,7 +140,7 @@ signoff: all
 	done; exit $$status
 
 # channel at typical conditions: 16 codes and the fit
-channel: all
+channel: deps all
 	$(SIGNOFF) sim signoff/wics.toml channel --corner tt
 
 # INL, DNL and a long spectrum of the model at the three corners, outside CI.
@@ -165,7 +179,7 @@ datasheet:
 
 # shortest bench of each block at the crossing corners, outside CI
 .PHONY: crossings
-CROSSING_BENCHES ?= comparator preamp_noise dac sampler
+CROSSING_BENCHES ?= comparator coarse_comparator preamp_noise dac dac_coarse sampler
 CROSSING_JOBS    ?= 4
 
 crossings: all build/crossings/wics_blocks.toml

@@ -1,4 +1,4 @@
-Wics comparator delay and step recovery
+Wics comparator delay and step recovery under the channel's load
 * ==============================================================================
 * comparator.sp
 * Comparator delay, step recovery and operating point
@@ -12,115 +12,145 @@ vdda   vdda  0  {vdd}
 vddd   vddd  0  {vdd}
 vgnd   vss   0  0
 
+.include $ROOT/benches/lsb.inc
+.include $ROOT/benches/timing.inc
+
+* ------------------------------------------------------------------------------
+* Clock, strobe and enable
+* ------------------------------------------------------------------------------
+* 260 MHz through 50 ohm into the channel's clock buffer and strobe delay.
+* Rising edge k leaves the source at t0 + k period. The strobe is high until
+* the first edge, so strobe k (rise k + 1) follows falling edge k, and
+* decision k is captured after rising edge k + 1.
+.param  period = 3.846154n
+.param  t0     = 2n
+.csparam period = {period}
+.csparam t0     = {t0}
+vclk   clk_src  0  pulse(0 {vdd} {t0} 50p 50p {period/2-50p} {period})
+rclk   clk_src  clk  50
+xclock clk  clk_ctl  strobe  vddd  vss  wics_clock
+.include $ROOT/circuits/wics.sp
+
+* pre_en from the controller after rising edge 1, as after R2 in the channel
+ven    en  0  pwl(0 0 {t0+period+launch_delay} 0 {t0+period+launch_delay+80p} {vdd})
+
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* Differential level at each strobe.  The 1 mV levels change as the strobe
-* before them falls.  The overload steps land 2.8 ns ahead of their strobe,
-* while the previous decision is still held, because the 100 ohm source with
-* 2.7 pF (0.27 ns) needs that long to bring 257 LSB within 0.1 LSB.
-*   strobes 1 to 4  +1, -1, +1, -1 mV (strobe 1 follows en by 2 ns)
-*   strobe 5        +256 LSB
-*   strobe 6        -1 LSB after the overload
-*   strobe 7        -256 LSB
-*   strobe 8        +1 LSB after the overload
+* Each level is applied at the channel's DAC launch after rising edge k and
+* held for strobe k. Decisions 6 and 8 recover from a 256-LSB overload.
+*   decisions 1 to 4   +1, -1, +1, -1 mV (1 follows the turn-on)
+*   decision 5         +256 LSB
+*   decision 6         -1 LSB
+*   decision 7         -256 LSB
+*   decision 8         +1 LSB
+.param l2 = {t0+2*period+dac_delay}
+.param l3 = {t0+3*period+dac_delay}
+.param l4 = {t0+4*period+dac_delay}
+.param l5 = {t0+5*period+dac_delay}
+.param l6 = {t0+6*period+dac_delay}
+.param l7 = {t0+7*period+dac_delay}
+.param l8 = {t0+8*period+dac_delay}
 vinp   src_p  0  pwl(0 0.6005
-+                    4.923n 0.6005   4.973n 0.5995
-+                    8.769n 0.5995   8.819n 0.6005
-+                   12.615n 0.6005  12.665n 0.5995
-+                   16.462n 0.5995  16.512n {0.6+128*lsb}
-+                   19.447n {0.6+128*lsb}  19.497n {0.6-0.5*lsb}
-+                   24.154n {0.6-0.5*lsb}  24.204n {0.6-128*lsb}
-+                   27.139n {0.6-128*lsb}  27.189n {0.6+0.5*lsb})
++                    {l2} 0.6005             {l2+50p} 0.5995
++                    {l3} 0.5995             {l3+50p} 0.6005
++                    {l4} 0.6005             {l4+50p} 0.5995
++                    {l5} 0.5995             {l5+50p} {0.6+128*lsb}
++                    {l6} {0.6+128*lsb}      {l6+50p} {0.6-0.5*lsb}
++                    {l7} {0.6-0.5*lsb}      {l7+50p} {0.6-128*lsb}
++                    {l8} {0.6-128*lsb}      {l8+50p} {0.6+0.5*lsb})
 vinn   src_n  0  pwl(0 0.5995
-+                    4.923n 0.5995   4.973n 0.6005
-+                    8.769n 0.6005   8.819n 0.5995
-+                   12.615n 0.5995  12.665n 0.6005
-+                   16.462n 0.6005  16.512n {0.6-128*lsb}
-+                   19.447n {0.6-128*lsb}  19.497n {0.6+0.5*lsb}
-+                   24.154n {0.6+0.5*lsb}  24.204n {0.6+128*lsb}
-+                   27.139n {0.6+128*lsb}  27.189n {0.6-0.5*lsb})
++                    {l2} 0.5995             {l2+50p} 0.6005
++                    {l3} 0.6005             {l3+50p} 0.5995
++                    {l4} 0.5995             {l4+50p} 0.6005
++                    {l5} 0.6005             {l5+50p} {0.6-128*lsb}
++                    {l6} {0.6-128*lsb}      {l6+50p} {0.6+0.5*lsb}
++                    {l7} {0.6+0.5*lsb}      {l7+50p} {0.6+128*lsb}
++                    {l8} {0.6+128*lsb}      {l8+50p} {0.6-0.5*lsb})
 
-* 100 ohm source and the DAC array of each side
-xrsp   src_p  top_p  vss  rppd      w=2u      l=0.5u
-xrsn   src_n  top_n  vss  rppd      w=2u      l=0.5u
+* The DAC array of each side, fed through 50 ohm (two 100 ohm rppd), so it
+* settles with about the 0.15 ns of the channel's drivers. Through 100 ohm the
+* overload steps kept 2.7 to 4.3 LSB of the old sign at their strobe.
+xrsp1  src_p  top_p  vss  rppd      w=2u      l=0.5u
+xrsp2  src_p  top_p  vss  rppd      w=2u      l=0.5u
+xrsn1  src_n  top_n  vss  rppd      w=2u      l=0.5u
+xrsn2  src_n  top_n  vss  rppd      w=2u      l=0.5u
 xcap   top_p  vss        cap_cmim  w=42.43u  l=42.43u
 xcan   top_n  vss        cap_cmim  w=42.43u  l=42.43u
 
 * ------------------------------------------------------------------------------
-* Strobe and enable
-* ------------------------------------------------------------------------------
-* The strobe is the delayed falling clock edge from the channel's clock buffer
-* (260 MHz, high for half a period); en rises 2 ns ahead of the first strobe.
-vclk   clk_src  0  pulse(0 {vdd} 2.93n 50p 50p 1.873n 3.846154n)
-xsb1   clk_b    clk_src  vddd  vss  sg13g2_inv_2
-xsb2   strobe   clk_b    vddd  vss  sg13g2_inv_4
-ven    en_src   0  pwl(0 0 0.95n 0 1.0n {vdd})
-xeb1   en_b     en_src   vddd  vss  sg13g2_inv_1
-xeb2   en       en_b     vddd  vss  sg13g2_inv_1
-
-* ------------------------------------------------------------------------------
 * Comparator and its load
 * ------------------------------------------------------------------------------
-xdut   top_p  top_n  strobe  en  q  qb  vdda  vss  comparator
-xff    ff_q   ff_qb  vss  q  vddd  vddd  vss  sg13g2_dfrbp_1
+xdut   top_p  top_n  strobe  en  vdda  q  qb  vdda  vss  comparator
+xload  q  clk_ctl  vddd  vss  fine_decision_load
 
 * The latch starts in its q = 0 state.
-.ic v(q)=0
-
-* real LSB of the array, for the figures in LSB
-.include $ROOT/benches/lsb.inc
+.ic v(q)=0 v(xdut.xsr_latch_q)=0
 
 * ------------------------------------------------------------------------------
 * Run and measurements
 * ------------------------------------------------------------------------------
 .control
-save v(strobe) v(q) v(top_p) v(top_n) v(xdut.mid_p) v(xdut.mid_n) v(xdut.xpre.cs) i(vdda) v(vdda)
-tran 10p 32n
+save v(strobe) v(clk_ctl) v(q) v(top_p) v(top_n) v(xdut.mid_p) v(xdut.mid_n) v(xdut.xpre.cs) i(vdda) v(vdda)
+tran 10p 37.8n
 
 let half = v(vdda)[0] / 2
 let expected = vector(8)
 compose expected values 1 0 1 0 1 0 0 1
 let delays = 0 * vector(8)
+let arrivals = 0 * vector(8)
 let wrong = 0
 let k = 1
 while k le 8
-  meas tran ts when v(strobe)=$&half rise=$&k
-  let late = ts + 1.7e-9
-  meas tran qlevel find v(q) at=$&late
+  * strobe k, the falling clock edge before it and the capture after it
+  let edge = k + 1
+  let fall = k + 1
+  let rise = k + 2
+  meas tran ts when v(strobe)=$&half rise=$&edge
+  meas tran tf when v(clk_ctl)=$&half fall=$&fall
+  meas tran tr when v(clk_ctl)=$&half rise=$&rise
+  let capture = tr + capture_delay
+  meas tran qlevel find v(q) at=$&capture
   let got = qlevel gt half
   let index = k - 1
   if got ne expected[index]
     let wrong = wrong + 1
-    echo "decision $&k wrong"
+    echo "decision $&k wrong at the capture instant"
   end
   if k ne 7
     meas tran tq when v(q)=$&half cross=1 td=$&ts
     let delays[index] = 1e9 * (tq - ts)
+    let arrivals[index] = 1e9 * (tq - tf)
   end
   let delay = delays[index]
-  echo "decision $&k: q = $&got, delay $&delay ns"
+  let margin = 1e9 * (capture - tq)
+  echo "decision $&k: q = $&got, delay $&delay ns, $&margin ns before capture"
   let k = k + 1
 end
 
+* strobe chain from the falling edge at the controller's clock pin
+meas tran tchain_s when v(strobe)=$&half rise=3
+meas tran tchain_f when v(clk_ctl)=$&half fall=3
+let strobe_chain_ns = 1e9 * (tchain_s - tchain_f)
+
 * operating point just before the third strobe
-meas tran tpre when v(strobe)=$&half rise=3
-let tquiet = tpre - 0.1e-9
+let tquiet = tchain_s - 0.1e-9
 meas tran outp_q find v(xdut.mid_p) at=$&tquiet
 meas tran outn_q find v(xdut.mid_n) at=$&tquiet
 meas tran tail_q find v(xdut.xpre.cs) at=$&tquiet
-meas tran tstart when v(strobe)=$&half rise=2
-meas tran tstop when v(strobe)=$&half rise=8
+meas tran tstart when v(strobe)=$&half rise=3
+meas tran tstop when v(strobe)=$&half rise=9
 meas tran iavg avg i(vdda) from=$&tstart to=$&tstop
 
 let delay_ns = max(delays[1], max(delays[2], delays[3]))
+let cmp_arrival_ns = max(arrivals[1], max(arrivals[2], arrivals[3]))
 if wrong gt 0
   let delay_ns = 1000
 end
 let turnon_ns = delays[0]
 let step_ns = max(delays[5], delays[7])
-meas tran tstep6 when v(strobe)=$&half rise=6
-meas tran tstep8 when v(strobe)=$&half rise=8
+meas tran tstep6 when v(strobe)=$&half rise=7
+meas tran tstep8 when v(strobe)=$&half rise=9
 meas tran top_p6 find v(top_p) at=$&tstep6
 meas tran top_n6 find v(top_n) at=$&tstep6
 meas tran top_p8 find v(top_p) at=$&tstep8
@@ -133,6 +163,8 @@ let tail_mv = 1000 * tail_q
 let supply_uw = -1e6 * iavg * v(vdda)[0]
 echo "wrong_decisions = $&wrong"
 echo "delay_ns = $&delay_ns"
+echo "strobe_chain_ns = $&strobe_chain_ns"
+echo "cmp_arrival_ns = $&cmp_arrival_ns"
 echo "turnon_ns = $&turnon_ns"
 echo "step_ns = $&step_ns"
 echo "step_input_lsb = $&step_input_lsb"

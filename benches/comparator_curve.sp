@@ -94,10 +94,10 @@ xeb2   en       en_b     vddd  vss  sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Comparator and its load
 * ------------------------------------------------------------------------------
-xdut   top_p  top_n  strobe  en  q  qb  vdda  vss  comparator
+xdut   top_p  top_n  strobe  en  vdda  q  qb  vdda  vss  comparator
 xff    ff_q   ff_qb  vss  q  vddd  vddd  vss  sg13g2_dfrbp_1
 
-.ic v(q)=0
+.ic v(q)=0 v(xdut.xsr_latch_q)=0
 
 * ------------------------------------------------------------------------------
 * Run and measurements

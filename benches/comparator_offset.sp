@@ -31,9 +31,9 @@ xcan   top_n  vss        cap_cmim  w=42.43u  l=42.43u
 vclk   clk_src  0  pulse(0 {vdd} 0.2n 50p 50p 1.873n 3.846154n)
 xsb1   clk_b    clk_src  vddd  vss  sg13g2_inv_2
 xsb2   strobe   clk_b    vddd  vss  sg13g2_inv_4
-xdut   top_p  top_n  strobe  vddd  q  qb  vdda  vss  comparator
+xdut   top_p  top_n  strobe  vddd  vdda  q  qb  vdda  vss  comparator
 xff    ff_q   ff_qb  vss  q  vddd  vddd  vss  sg13g2_dfrbp_1
-.ic v(q)=0
+.ic v(q)=0 v(xdut.xsr_latch_q)=0
 
 * real LSB of the array, for the figures in LSB
 .include $ROOT/benches/lsb.inc

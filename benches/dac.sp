@@ -43,6 +43,11 @@ xload cmp_q cmp_qb clk_ctl cmp vdd vdd 0 sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* The top plates float while a conversion holds. Without a 1 Tohm shunt on
+* every node (1 pA at 1 V) the run stopped with "timestep too small" at a close
+* decision of a slow conversion at tt.
+.options rshunt=1e12
+
 * Every source starts at zero, so the transient starts from zero (uic) instead
 * of an operating point that ngspice reaches only through its fallback. The
 * 1 ns step limit lets the quiet parts of the slow conversions take long steps.

@@ -30,9 +30,9 @@ xcan   top_n  vss        cap_cmim  w=42.43u  l=42.43u
 * ------------------------------------------------------------------------------
 * strobe tied low holds the StrongARM in reset, en tied high turns the
 * preamplifier on, and the latch is set to a known state
-xdut   top_p  top_n  vss  vdda  q  qb  vdda  vss  comparator
+xdut   top_p  top_n  vss  vdda  vdda  q  qb  vdda  vss  comparator
 xff    ff_q   ff_qb  vss  q  vdda  vdda  vss  sg13g2_dfrbp_1
-.nodeset v(q)=0
+.nodeset v(q)=0 v(xdut.xsr_latch_q)=0
 
 * ------------------------------------------------------------------------------
 * Analyses

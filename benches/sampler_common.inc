@@ -4,8 +4,10 @@
 * ==============================================================================
 * The top plates float while a conversion holds. A 1 Tohm shunt on every node
 * (1 pA at 1 V, 2.7 s on the array) carried the run through a close decision at
-* ff_hot, where it stopped with "timestep too small".
-.options rshunt=1e12
+* ff_hot, where it stopped with "timestep too small". At ss, 1.14 V, 100 C it
+* stopped the same way at a StrongARM regeneration until reltol went to 1e-4,
+* which costs no more CPU here and resolves the boost stress peak.
+.options rshunt=1e12 reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -52,7 +54,7 @@ xwstrobe strobe  0  cparasitic c=10f
 * ------------------------------------------------------------------------------
 xsw_p  in_p  top_p  track  vdd  0  bootstrap_switch
 xsw_n  in_n  top_n  track  vdd  0  bootstrap_switch
-xcmp   top_p top_n  strobe pre_en cmp cmp_b vdd 0 comparator
+xcmp   top_p top_n  strobe pre_en vdd cmp cmp_b vdd 0 comparator
 
 * The decision flip-flop is represented by an inverter of like input load.
 xload  cmp_in cmp vdd 0 sg13g2_inv_1

@@ -2,14 +2,14 @@
 * comparator.sp
 * Preamplifier, StrongARM and SR latch comparator
 * ==============================================================================
-.subckt comparator inp inn strobe en q qb vdd vss
+.subckt comparator inp inn strobe en tail_on q qb vdd vss
 
 * ------------------------------------------------------------------------------
 * Stages
 * ------------------------------------------------------------------------------
-xpre   inp    inn    mid_p  mid_n  en        vdd  vss  preamp
-xarm   mid_p  mid_n  arm_p  arm_n  strobe_b  vdd  vss  strongarm
-xsr    arm_p  arm_n  q      qb     vdd       vss  sr_latch
+xpre   inp    inn    mid_p  mid_n  en        tail_on  vdd  vss  preamp
+xarm   mid_p  mid_n  arm_p  arm_n  strobe_b  vdd      vss  strongarm
+xsr    arm_p  arm_n  q      qb     vdd       vss      sr_latch
 
 * ------------------------------------------------------------------------------
 * Local strobe inverter

@@ -21,10 +21,11 @@ xm2    xp    inn     tail  vdd  sg13_lv_pmos  w=9u  l=0.2u  as=3.06p  ad=3.06p  
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
 * ------------------------------------------------------------------------------
-* pmos 2 um for regeneration (0.91 ns delay at ss_cold), nmos 1 um to keep the
-* output nodes light for the SR latch
-xm3    outn  outp    xn    vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xm4    outp  outn    xp    vdd  sg13_lv_pmos  w=2u  l=0.13u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* pmos 4 um: the winning output climbs through the tail, pair and this
+* device, and at 2 um its last 0.3 V took 0.35 ns at ss_cold; nmos 1 um to
+* keep the output nodes light for the SR latch
+xm3    outn  outp    xn    vdd  sg13_lv_pmos  w=4u  l=0.13u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xm4    outp  outn    xp    vdd  sg13_lv_pmos  w=4u  l=0.13u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xm5    outn  outp    vss   vss  sg13_lv_nmos  w=1u  l=0.13u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xm6    outp  outn    vss   vss  sg13_lv_nmos  w=1u  l=0.13u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 

@@ -125,15 +125,20 @@ also sets the co-simulation delays and the bench timings.
    * - Delay
      - ns
    * - clk pin to the plain flip-flops (clock tree)
-     - 0.503
+     - 0.494
    * - plain flip-flop to track, pre_en, d9 to d0 and valid
-     - 0.340
+     - 0.342
    * - clk pin to the decision flip-flops, clock gate included
-     - 0.549
+     - 0.545
    * - clk pin to the latest DAC level
-     - 1.159
-   * - latest arrival of cmp after the falling edge of clk (constraint)
-     - 1.700
+     - 1.149
+   * - latest arrival of cmp after the falling edge of clk, measured at the
+       slow corners of the comparator and used as the flow's constraint
+     - 1.492
+
+The cmp net is loaded by the D pins of the eleven decision flip-flops
+(17.2 fF) and its route (21.9 fF), both from the same flow report, and the
+comparator is judged under that load.
 
 4 Operation
 ===========
@@ -204,7 +209,7 @@ preceding -10 mV decision were not told apart.
 
 .. image:: comparator_delay.png
 
-The comparator layout (66.8 x 63.7 um) is shown below.
+The comparator layout (84.8 x 73.2 um) is shown below.
 
 .. image:: comparator_layout.png
 
@@ -258,9 +263,13 @@ signoff/pending where it applies.
   can pulse the wrong way for that long. The co-simulation switches flag and
   decision together, so no bench shows this pulse, and its effect on the
   bottom plates was not simulated.
-- The model's settling run leaves the comparator out, so the model carries
-  about 0.2 % of each step at its strobe, while the dac bench, with the
-  comparator on the top plates, shows up to 3.5 LSB at the strobes of the
-  redundant steps. The redundancy absorbs both.
+- The model's settling run leaves the comparator out. The comparator's
+  share of the DAC error at strobe came from its bias line and was mended at
+  that cause, so the dac bench's 0.9 V conversion keeps at most about 0.1 LSB
+  on the last four steps at tt and ss_cold. At ff_hot it keeps -0.10 to
+  -0.24 LSB there from the references' ringing, which the model's settling
+  run holds only for its one conversion near 100 LSB. The redundancy absorbs
+  errors only at the strobes of b(0) to b(5), up to step 5. An error at the
+  strobe after step 6 (b(6)) or after the last four steps goes into the code.
 - A deck bench's post step is handed a header file that signoff does not
   write, so the channel bench takes the header from its own deck.

@@ -111,6 +111,104 @@ noise rows met on the schematic.
    * - Pair 22 um, loads 4.8/0.65 um, helpers 0.83 of a unit, StrongARM pair 9 um (the design)
      - 3.01
 
+1.9 Delay under the channel's load
+----------------------------------
+
+Under the eleven decision flops and the routed cmp net (note 4.8) the landed
+comparator took 1.318 ns at ss_cold. At ss_cold the NOR latch's input NMOS
+fought its own series PMOS while the winning StrongARM output climbed slowly,
+0.37 to 0.41 ns from the StrongARM output to qb falling. Buffering q with
+inverters alone gave 1.24 ns. The latch is now input inverters, a NAND latch
+and output drivers that copy the latch NANDs, with the StrongARM's
+cross-coupled PMOS at 4 um, and the delay is 1.079 ns at ss_cold on the
+extraction, above the design target of 1.0 ns (note 1.13).
+
+1.10 Overload recovery at the DAC launch
+----------------------------------------
+
+With the overload step landed at the channel's DAC launch, about 1.24 ns ahead
+of its strobe, both recovery decisions came out wrong at every corner. The
+unloaded diode load turned off on a 256-LSB overload, its output floated up by
+0.45 V, and the diode's gate capacitance slowed the output pole, so at ss_cold
+the outputs were still 19 mV on the wrong side at the strobe. The PMOS loads
+now take their gates from the output common mode, between two 3.5 kohm rppd
+from the outputs, so each load stays on, and the tail is 54 um.
+
+1.11 First decision at ff, 1.14 V, 100 C
+----------------------------------------
+
+With the new loads the first decision after turn-on came out wrong at ff,
+1.14 V, 100 C. The 0.5 um inverter that drives en_d rose 0.58 ns after en, and
+the outputs were still falling at the first strobe, undershooting to 0.37 V
+because the load gates lagged behind them. That inverter now has 0.13 um
+channels (en_d 0.22 ns after en), and the five inverters that time the
+turn-on pulse have 0.35 um channels, because with 0.5 um the pulse lasted
+1.6 ns at ss, 1.14 V, 100 C and still held the outputs 0.12 V low at the first
+strobe.
+
+1.12 Bias line kicked by the tail switch
+----------------------------------------
+
+In coarse mode the tail switch closes at R7, and the preamplifier must settle
+at the StrongARM input to 0.25 LSB by S8. A scratch deck of the extraction
+(StrongARM in reset, 8 LSB on the top plates) gave 0.82 LSB at ss_cold and
+-1.86 LSB at ff, 1.14 V, 100 C. The tail moves from triode to saturation and
+gives about a third of its channel charge to the bias line, which the mirror
+restores with about 9 ns. Closing the switch on the delayed enable left 0.87
+and -2.0 LSB. An NMOS of 12.5/1 um with its gate on the bias line and its
+drain and source on the switch's inverted enable takes that charge back as the
+enable falls, and tracks the tail's overdrive. The error at S8 is now -0.128
+LSB at ss_cold and -0.082 LSB at ff, 1.14 V, 100 C.
+
+1.13 Delay target at ss_cold
+----------------------------
+
+The delay rows are met with 0.12 ns of margin at ss_cold, but the design target
+of 1.0 ns is not. The best layout gave 1.068 ns, and the wider cell that the
+bias-line device needed gives 1.079 ns.
+
+1.14 Bias line still starting up at the first conversion
+--------------------------------------------------------
+
+With the loads of note 1.10 the dac bench read 4.885 LSB on the 256-LSB step
+of its 0.9 V conversion at ss_cold, against the 4 LSB row (signoff sim of the
+dac bench, extracted comparator, 2026-12-22). The bench starts from zero, and
+its first conversion begins 20 ns after the supply. The bias line charged
+through 147 kohm into 380 fF and the tail gate, so it was still 0.12 V low at
+S2 and rising through the conversion with about 11 ns. The tail current
+followed it, the pair's gate charge followed the tail current, and the
+floating top plates took the difference. The reference is now two mirror
+units, 73 kohm with both diode legs doubled, which keeps the operating point
+(0.3936 against 0.3937 V at ss_cold) and halves the line's time constant. The
+step reads 0.714 LSB, for 18 uW more at tt. Attempts in short decks cut from
+the ss_cold run are listed in the following table, the schematic ones against
+the extraction's settled values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Attempt
+     - Step 1 (LSB)
+   * - Loads of note 1.10, extracted
+     - 5.01
+   * - Same, schematic
+     - 4.39
+   * - Reference four times, one 12 um diode finger
+     - 1.73, with the bias 30 mV low
+   * - Reference four times, diode in four 3 um fingers
+     - -1.08
+   * - Reference twice, diode leg only
+     - -0.25
+   * - Reference twice on both diode legs (adopted)
+     - -0.21
+   * - Same, bias capacitor halved to 190 fF
+     - -0.76
+
+A single 12 um diode finger has a lower threshold than 3 um fingers, so it
+took the bias line from 0.394 to 0.364 V at ss_cold and the tail current down
+by about a quarter. The diode keeps 3 um fingers.
+
 2 Sampling switch
 =================
 
@@ -347,6 +445,20 @@ and their figures come from the post step's code.
        accepted points against 59,891
      - no
 
+2.12 Timestep too small at ss, 1.14 V, 100 C
+--------------------------------------------
+
+Among the crossing runs the converting sampler bench stopped with "timestep
+too small" at 1.011 us at ss, 1.14 V, 100 C, at the regeneration after a strobe
+(signoff sim of the sampler bench at ss_cold with vdd = 1.14 and temp = 100, on
+commit 8deee8c). A largest time step of 0.25 ns stopped it at 0.654 us, and an
+absolute current tolerance of 1e-10 A at 2.269 us. With reltol = 1e-4 in the
+deck the run completes with 79.36 dB, and at tt, ss_cold and ff_hot it gives
+81.01, 76.83 and 83.09 dB in 646 to 667 s of CPU, three runs at once, against
+81.44, 76.63 and 84.95 dB and about the same time at 1e-3 (same commit). The
+sampler decks now set reltol = 1e-4, and the crossing is held by the row
+sampler_sfdr_low_supply_hot at ss_cold with 1.14 V and 100 C.
+
 3 Controller
 ============
 
@@ -515,6 +627,69 @@ recovering from the step. This was not isolated further. Both rows keep their
 limits at every corner and crossing, but the exact steps miss the 0.35 LSB
 design target at ss_cold (0.39 LSB on the extracted comparator).
 
+4.8 Comparator judged on a lighter load than the channel's
+----------------------------------------------------------
+
+The comparator bench loaded q with one flip-flop D pin and clocked its strobe
+through two inverters, while in the channel cmp drives the D pins of the
+eleven decision flops and the routed net (17.2 fF of pins and 21.5 fF of wire
+in the flow report of 2026-12-22), behind the channel's own strobe delay. The
+bench now takes both loads from the delay table (benches/timing.inc), the
+strobe from the channel's clock buffer, and each decision at the controller's
+capture instant. On the landed comparator it gave 1.318 ns at ss_cold and
+1.231 ns at ss, 1.14 V, 100 C against the 1.2 ns row (signoff sim of the
+comparator bench on the landed comparator, 2026-12-22), and cmp reached the controller 1.74 ns
+after the falling edge against the 1.7 ns the flow closed timing on. The
+channel's controller netlist now carries the routed load too, and the flow
+constrains cmp to the arrival measured on this bench (note 3.10).
+
+4.9 Overload step through 100 ohm at the DAC launch
+---------------------------------------------------
+
+With the overload step of the recovery case moved from 2.8 ns ahead of its
+strobe to the channel's DAC launch (about 1.25 ns ahead), the 100 ohm source
+with 2.7 pF (0.27 ns) still left 2.7 LSB at tt and 4.3 LSB at ss_cold of the
+old sign at the strobe, so the case no longer tested recovery. Each input is
+now fed through two 100 ohm rppd in parallel, which settles the array with
+about the 0.15 ns of the channel's drivers and leaves 0.83 to 0.92 LSB of the
+new sign at the strobe. The landed comparator then decided both recovery
+cases wrongly at tt and ss_cold (note 1.9).
+
+4.10 Constant shift on the last steps of a full-scale conversion
+----------------------------------------------------------------
+
+In the 0.9 V conversion of the dac bench the fast-minus-settled error of steps
+3 to 10 was a nearly constant -0.19 to -0.39 LSB, against at most 0.02 LSB in
+the two conversions near mid-scale. Scratch copies of the tt deck, each with
+one change, placed the cause in the comparator. Ideal references left a flat
+-0.185 LSB. Removing the comparator as well left +0.01 LSB, with no slow tail
+in the drivers or arrays. Returning the input to 0.6 V after sampling, never
+strobing the StrongARM and reltol = 1e-4 each left it unchanged. Holding the
+preamplifier's two bias lines with ideal sources took it to +0.015 LSB. The
+bias line recovers with about 8 ns after the turn-on kick and after each large
+swing of the common source, and it was still 50 mV low at S2. The model's
+settling run holds no comparator, so it never saw this shift. With the bias
+reference of note 1.14 the 0.9 V conversion reads 0.013 LSB on step 1 at tt,
+and its last steps are within 0.1 LSB at tt and ss_cold. At ff_hot steps 3 to
+10 of that conversion still read -0.10 to -0.24 LSB, four times the bias
+current left them unchanged, and a scratch run with the comparator removed
+gave -0.15 to -0.30 LSB, with VREFP - VREFN 0.1 to 0.36 mV apart between the
+fast and slow conversions at those strobes. At ff_hot the shift belongs to the
+references and their decoupling (note 4.11), and it stays within dac_exact.
+
+4.11 Reference ringing at the 8-LSB strobes
+-------------------------------------------
+
+Each 8-LSB step draws about 27 fC from VREFP and returns it to VREFN, and the
+5 ohm and 2 nH of each reference ring with the decoupling, so both references
+overshoot by about 0.14 mV at S8 (0.13 LSB at tt). Capacitance between the two
+references removes the ring, and the crossing at ss, 1.14 V, -25 C with bcs
+passives went from 0.497 to 0.337 LSB (24 of the decoupling's units moved
+between the references) and to 0.352 LSB (8 units added there). Both overdamp
+the loop through both bond wires, so the 256-LSB droop lasted into S3 of the
+0.9 V conversion, and dac_redundant at ss_cold rose to 4.32 and 4.17 LSB
+against its 4 LSB row. The decoupling was left as it is.
+
 5 Comparator layout
 ===================
 
@@ -592,6 +767,32 @@ The load row was placed from the drains that carry mid_p, so the planted
 input-finger fault moved the row and two Metal4 risers collided, and the
 faulted copy failed to build instead of failing LVS. The row is now placed
 from the xpre.xm2 units, so the faulted layout builds and LVS catches it.
+
+5.11 Bias row shorted to the tap straps
+---------------------------------------
+
+The wider tail row pushed the bias mirror under the input pair's tap straps,
+which shorted the bias line to vss, and LVS reported the bias capacitor
+missing. The tap columns now stand clear of the tail row.
+
+5.12 Systematic offset from asymmetric wiring
+---------------------------------------------
+
+Without mismatch the redrawn comparator decided 1 mV wrongly at ff_hot. The
+extraction put the strobe's coupling on one StrongARM output and about 0.1 fF
+more on the other side's inner node. One drain riser ran over the other
+side's Metal3 track while its twin ended below it, and the tail gate and the
+strobe inverter each coupled to one latch input column. Both risers now run to
+the same track, and both neighbours stand further from the latch, which took
+the offset without mismatch from 0.98 to 0.44 mV at ff_hot.
+
+5.13 Bias capacitor left open
+-----------------------------
+
+With the bias resistor drawn as six segments of 24 um its column narrowed,
+and LVS found the bias line merged with vss and the capacitor's top plate on a
+net of its own. The riser and the TopMetal1 strap are placed from the
+column's width, so the resistor stays at twelve segments, now of 12 um.
 
 6 Model
 =======
@@ -757,3 +958,180 @@ dropped ones moved the model by more than the saving was worth.
 
 Every deck already saved only the vectors that it measures, so fewer saved
 vectors gained nothing.
+
+7 Coarse comparator
+===================
+
+7.1 Offset from unequal latch loads
+-----------------------------------
+
+The first NOR set-reset latch behind the double-tail latch loaded one output
+with a 4 um PMOS gate and the other with 1 um, so every -1 mV decision came out
+1 at tt. The latch outputs now see identical gates.
+
+7.2 Slow set-reset latch under the flop load
+--------------------------------------------
+
+The NOR latch with its series PMOS took 282 ps from the latch output at VDD/2
+to q at ss, 1.14 V, 100 C under the six flops and their route. A stage in which
+one latch output pulls q down directly, the other pulls it up through one
+inverter, and a weak keeper holds q in reset took the delay there from 1.057
+to 0.918 ns.
+
+7.3 Starved tail
+----------------
+
+A 0.5 um tail switch, tried for more first-stage gain, raised the pair's
+common source to 0.23 V at ss_cold, and the 1 mV decisions missed the capture
+instant. The tail is 2 um.
+
+7.4 Offset beyond the threshold estimate
+----------------------------------------
+
+Threshold sensitivity predicted 2.2 mV sigma, but 30 samples gave 3.2 mV. Runs
+with mismatch left on one device group at a time put 1.86 mV on the release
+devices and 1.62 mV on the latch PMOS, from the kit's length mismatch, which
+does not scale with area and matters at 0.13 to 0.25 um. Lengths of 0.3 and
+0.18 um gave 2.9 mV (scratch runs of the coarse comparator alone, tt). A
+latch PMOS of 0.5 um made the 1 mV decisions 1.7 ns late at ss_cold, and
+0.25 um cost about 0.25 ns.
+
+7.5 Low first-stage gain at ff, 1.14 V, 100 C
+---------------------------------------------
+
+The offset of the coarse comparator against the fine one missed its row at ff,
+1.14 V, 100 C (-6.36 LSB at 3 sigma below the mean, 30 samples). There the
+pair ran at 0.35 V of overdrive and fell into triode once its drains dropped
+below about 0.45 V, so the first stage's gain peaked at 3.6, and the release
+devices (2.0 mV) and latch PMOS (1.65 mV) weighed as much as the pair. PMOS
+latch inputs driven from the drains now turn on while the drains are still
+high, with a 1 um tail and a 9.5/0.8 um pair for less overdrive.
+
+7.6 Late trip of the PMOS-input latch
+-------------------------------------
+
+The first PMOS-input latch tripped only when the drains had fallen to a
+0.33 V common mode, where the first stage's gain had collapsed to 1.8. Its
+1/0.13 um trip pair gave 2.4 mV of offset, and wide output resets pushed the
+outputs 0.1 V below ground at the strobe. The trip pair is now 1/0.4 um, the
+resets 0.5 um, and the PMOS inputs 9/0.3 um.
+
+7.7 Delay traded against offset
+-------------------------------
+
+At ss, 1.14 V, 100 C a 0.6 um tail gave 1.21 ns and a 0.8 um tail with 9/0.3 um
+inputs 1.25 ns. PMOS inputs of 0.5 um with 0.3 um regeneration PMOS gave
+1.40 ns and no less offset, and 3 um q and qb pull-downs gave 1.29 ns. The
+1 um tail is kept, at 1.161 ns there.
+
+7.8 Drain precharge too weak
+----------------------------
+
+The 1 um precharge left one drain 177 mV below VDD at the next DAC launch at
+ss, 1.14 V, 100 C, so the first stage started each strobe from a state that
+followed the last decision. With 3 um it is 7.9 mV, for 16 ps of delay.
+
+7.9 Offset attempts against the fine comparator
+-----------------------------------------------
+
+The offset rows hold coarse minus fine trip point, 3 sigma about the mean of
+30 samples, within +-5.5 LSB. The attempts are listed in the following table
+(signoff sim of the coarse_offset bench, schematic coarse comparator and
+extracted fine comparator). The fine comparator's drawing changed between the
+runs, and with it the mismatch draws of both comparators.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Coarse comparator
+     - Case
+     - Mean, 3 sigma (LSB)
+     - Range (LSB)
+   * - NMOS release, pair 8/1 um, tail 2 um
+     - tt
+     - -0.23, 4.34
+     - -4.57 to 4.11
+   * - same
+     - ff, 1.14 V, 100 C
+     - -0.54, 5.82
+     - -6.36 to 5.28
+   * - PMOS latch inputs 6/0.2 um, tail 0.8 um
+     - ff, 1.14 V, 100 C
+     - -0.22, 5.75
+     - -5.97 to 5.52
+   * - PMOS latch inputs 9/0.3 um, tail 1 um, pair 9.5/0.8 um
+     - ff, 1.14 V, 100 C
+     - -0.27, 6.10
+     - -6.38 to 5.83
+   * - same, with the redrawn fine comparator
+     - ff, 1.14 V, 100 C
+     - 0.23, 6.00
+     - -5.77 to 6.23
+   * - same, with the redrawn fine comparator
+     - tt
+     - 0.11, 5.41
+     - -5.31 to 5.52
+
+The pair cannot do better than about 2 mV sigma within 20 fF. The kit's NMOS
+threshold mismatch is 3.9 mV um, and the reset-state input capacitance is about
+1.0 fF per um of width plus 1.22 fF per um2 at tt. Alone it gave 2.08 mV at ff,
+1.14 V, 100 C, and the fine comparator's own sigma there is 1.0 to 1.4 LSB. A
+PMOS pair matches better, but 8/1 um carries only 6.4 uA at ss_cold and costs
+21.2 fF. Cutting the fine comparator's offset is the remaining lever.
+
+7.10 Redundancy budget of coarse mode
+-------------------------------------
+
+Decisions b(1) to b(5) absorb 7.5 LSB in coarse mode. The budget of the plan's
+coarse comparator mode, filled in with the figures of the sign-off run of the
+working tree on 2026-12-22 (dac_coarse and coarse_offset benches) and of the
+crossing runs of the same tree (ff, 1.14 V, 100 C), is given in the following
+table in LSB at the top plates, with the random terms added in quadrature. No
+.noise estimate of the coarse comparator was made. Its noise is taken as
+0.6 mV rms, the upper end of a hand estimate of 0.4 to 0.6 mV for an
+integrating pair of about 0.6 mS over 0.3 ns with its latch, so 3 sigma is
+0.97 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, 1.14 V, 100 C
+   * - DAC error at strobe, redundant steps, coarse mode
+     - 0.47
+     - 0.25
+     - 0.69
+     - 0.70
+   * - preamplifier turn-on kick on b(5)
+     - 0.04
+     - 0.05
+     - 0.05
+     - 0.02
+   * - coarse against fine offset, 3 sigma about the mean, plus the mean
+     - 5.52
+     - not run
+     - not run
+     - 6.23
+   * - coarse noise, 3 sigma (hand estimate)
+     - 0.97
+     - 0.97
+     - 0.97
+     - 0.97
+   * - total against 7.5
+     - 6.12
+     -
+     -
+     - 7.02
+
+The DAC term came out at 0.25 to 0.70 LSB against the 1.0 LSB that the plan
+needed, so the budget closes at tt and at ff, 1.14 V, 100 C although the
+offset of coarse against fine misses its own row of 5.5 LSB there (note 7.9).
+Step 6, the first decision of the fine comparator after its preamplifier
+turns on at R7, reads 0.03 to 0.15 LSB at the StrongARM input against its
+0.25 LSB target.
+

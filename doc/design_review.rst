@@ -282,3 +282,122 @@ the following table.
        dc samples are scaled to that state (design notes, note 6.1).
      - model_agreement row
 
+
+6 Review of the coarse comparator mode
+======================================
+
+The plan for the coarse comparator mode was reviewed against the
+specification, the landed netlists and their figures, by hand calculation
+only. The findings and their resolution are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A preamplifier turned on at R5 meets a residue of up to 135.5 LSB
+       (252 mV), beyond its linear range of about +-0.17 V. Its gate charge
+       on the floating top plates then puts 2 to 3.5 LSB on the next strobe,
+       and the redundancy budget reaches 8.6 LSB against 7.5.
+     - major
+     - In coarse mode the preamplifier turns on at R7, when the residue is
+       within 39.5 LSB. S8 still follows by about 5.4 ns.
+     - dac_redundant_coarse row at every corner; step 6 at the StrongARM
+       input printed by the dac_coarse bench
+   * - At ff, 1.14 V, 100 C the preamplifier gain falls from 3.0 to 2.1, the
+       StrongARM's share of the fine offset grows to about 4.9 LSB at
+       3 sigma, and the random terms of the budget reach 6.0 LSB.
+     - major
+     - The budget carries that crossing, and the offset of coarse against
+       fine is judged at tt and at ff_hot with 1.14 V, 100 C.
+     - coarse_offset and coarse_offset_low_supply_hot rows
+   * - A later coarse strobe gains little settling, because the 256-LSB step
+       decays with an effective 4.6 ns, and leaves the coarse comparator
+       about 0.8 ns under a six-flop load.
+     - major
+     - Both comparators use the common strobe time, the coarse delay row is
+       1.2 ns like the fine one, and the redundant-step term comes from a
+       dac run in coarse mode.
+     - coarse_delay, coarse_delay_low_supply_hot and dac_redundant_coarse
+       rows
+   * - 80 ps of mode selection on the DAC level path fails the flow's setup
+       slack of 0.041 ns in both modes.
+     - major
+     - The mode selects only at the D inputs of the six early decision flops,
+       from the registered mode.
+     - flow_setup_slack row once the controller carries the mode
+   * - The model's block runs leave the coarse comparator off the top
+       plates. Its 20 fF move the LSB from 1.861 to 1.848 mV, and the code at
+       0.9 V by 3.5 LSB against the 1 LSB agreement row.
+     - major
+     - The coarse comparator stands in every block run, its reset-state
+       capacitance in the sampling total, once the channel carries it.
+     - model_agreement in both modes, with the channel in coarse mode
+   * - The plan first added 42 CPU minutes and left 24 more model runs and
+       the coarse delay runs unpriced, about 230 CPU minutes in all.
+     - minor
+     - Both modes' SNDR from one model bench run, and a budget repriced from
+       the measured clean-clone run, about 160 CPU minutes.
+     - CPU report of .ci/run
+
+7 Repairs after the review of the signed-off channel
+====================================================
+
+The signed-off channel was read and rerun against the specification before the
+coarse mode was built. Each case below came from a run or a reading of that
+commit, and each was repaired at its cause. The cases and their repairs are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The comparator bench loaded q with one flip-flop D pin, while cmp
+       drives eleven D pins and the routed net in the channel. Under that load
+       the extracted comparator gave 1.318 ns at ss_cold against the 1.2 ns
+       row, and cmp reached the controller later than the 1.7 ns that the
+       flow closed timing on.
+     - major
+     - The comparator benches take the routed net and the D pins from the
+       delay table, the strobe from the channel's clock buffer, and read each
+       decision at the capture instant. The overload step lands at the DAC
+       launch. The SR latch and the preamplifier's loads were rebuilt (design
+       notes, notes 1.9 to 1.11), and the flow constrains cmp to the arrival
+       measured at the slow corners.
+     - comparator_delay and comparator_delay_low_supply_hot in
+       signoff/wics.toml, delay in signoff/comparator.toml, flow rows
+   * - After the delay table moved the DAC launch, the last four steps gave
+       0.497 LSB at ss, 1.14 V, -25 C with bcs passives, and the sampler bench
+       stopped with "timestep too small" at ss, 1.14 V, 100 C.
+     - major
+     - The exact steps' error was traced to the preamplifier's bias line and
+       the reference ring (design notes, notes 4.10 and 4.11). The sampler
+       decks run at reltol = 1e-4 (note 2.12).
+     - sampler_sfdr_low_supply_hot row; doc/crossings.rst for the crossing
+       with bcs passives, which needs corners of its own
+   * - The last four steps' error in the 0.9 V conversion was a nearly
+       constant shift that the model never saw, and the datasheet said that
+       the redundancy absorbs it.
+     - minor
+     - The dac bench prints the signed error of every step and conversion,
+       the cause was found in the comparator (design notes, note 4.10), and
+       the datasheet says which steps the redundancy covers.
+     - dac bench output; dac_exact row
+   * - The model was never run at 1.14 V and 100 C, where the preamplifier's
+       noise and gain are worst.
+     - minor
+     - An own row on the model bench at that supply and temperature, with the
+       same 8 samples.
+     - sndr_low_supply_hot row
+   * - The main job, make channel, did not install the Python packages that
+       it needs.
+     - minor
+     - make channel depends on make deps.
+     - a fresh clone running make channel

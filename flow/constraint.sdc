@@ -20,10 +20,19 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-# The strobe is the falling clock edge plus 0.5 ns and the comparator may take
-# 1.2 ns, so cmp is constrained to 1.7 ns after the falling edge. For hold it
-# may change as early as the falling edge itself.
-set_input_delay -clock clk -clock_fall -max 1.7 [get_ports cmp]
+# cmp arrives after the falling edge by the strobe chain and the loaded
+# comparator delay measured at the slow corners, kept in the delay table. For
+# hold it may change as early as the falling edge itself.
+proc delay_table { key } {
+  set handle [open $::env(PROJECT_DIR)/wics/delays.toml]
+  set text [read $handle]
+  close $handle
+  if {![regexp -line "^$key\\s*=\\s*(\[0-9.\]+)" $text -> value]} {
+    error "wics/delays.toml holds no $key"
+  }
+  return $value
+}
+set_input_delay -clock clk -clock_fall -max [delay_table cmp_arrival_ns] [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 set_input_transition 0.2 [get_ports cmp]
 

@@ -88,3 +88,11 @@ foreach output {track pre_en valid data[0]} {
 wics_section "cmp"
 report_checks -from [get_ports cmp] -path_delay max -corner slow -group_path_count 11 \
   -endpoint_path_count 1 -format full_clock_expanded -digits 4 >> $::wics_report
+
+# ------------------------------------------------------------------------------
+# Routed cmp net
+# ------------------------------------------------------------------------------
+# Pin and wire capacitance of the comparator's output net, which loads the
+# comparator benches.
+wics_section "cmp net"
+report_net -corner slow -digits 4 cmp >> $::wics_report

@@ -16,60 +16,82 @@ DEVICES = {
     # preamp enable delay
     'xpre.xmd1p': ('pmos', 0.5,  0.5,  1, 'en_b',  'en',       'vdd'),
     'xpre.xmd1n': ('nmos', 0.3,  0.5,  1, 'en_b',  'en',       'vss'),
-    'xpre.xmd2p': ('pmos', 0.5,  0.5,  1, 'en_d',  'en_b',     'vdd'),
-    'xpre.xmd2n': ('nmos', 0.3,  0.5,  1, 'en_d',  'en_b',     'vss'),
-    'xpre.xmd3p': ('pmos', 0.5,  0.5,  1, 'en_e',  'en_d',     'vdd'),
-    'xpre.xmd3n': ('nmos', 0.3,  0.5,  1, 'en_e',  'en_d',     'vss'),
-    'xpre.xmd4p': ('pmos', 0.5,  0.5,  1, 'en_f',  'en_e',     'vdd'),
-    'xpre.xmd4n': ('nmos', 0.3,  0.5,  1, 'en_f',  'en_e',     'vss'),
-    'xpre.xmd5p': ('pmos', 0.5,  0.5,  1, 'en_g',  'en_f',     'vdd'),
-    'xpre.xmd5n': ('nmos', 0.3,  0.5,  1, 'en_g',  'en_f',     'vss'),
-    'xpre.xmd6p': ('pmos', 0.5,  0.5,  1, 'en_h',  'en_g',     'vdd'),
-    'xpre.xmd6n': ('nmos', 0.3,  0.5,  1, 'en_h',  'en_g',     'vss'),
-    'xpre.xmd7p': ('pmos', 0.5,  0.5,  1, 'en_i',  'en_h',     'vdd'),
-    'xpre.xmd7n': ('nmos', 0.3,  0.5,  1, 'en_i',  'en_h',     'vss'),
+    'xpre.xmd2p': ('pmos', 0.5,  0.13, 1, 'en_d',  'en_b',     'vdd'),
+    'xpre.xmd2n': ('nmos', 0.3,  0.13, 1, 'en_d',  'en_b',     'vss'),
+    'xpre.xmd3p': ('pmos', 0.5,  0.35, 1, 'en_e',  'en_d',     'vdd'),
+    'xpre.xmd3n': ('nmos', 0.3,  0.35, 1, 'en_e',  'en_d',     'vss'),
+    'xpre.xmd4p': ('pmos', 0.5,  0.35, 1, 'en_f',  'en_e',     'vdd'),
+    'xpre.xmd4n': ('nmos', 0.3,  0.35, 1, 'en_f',  'en_e',     'vss'),
+    'xpre.xmd5p': ('pmos', 0.5,  0.35, 1, 'en_g',  'en_f',     'vdd'),
+    'xpre.xmd5n': ('nmos', 0.3,  0.35, 1, 'en_g',  'en_f',     'vss'),
+    'xpre.xmd6p': ('pmos', 0.5,  0.35, 1, 'en_h',  'en_g',     'vdd'),
+    'xpre.xmd6n': ('nmos', 0.3,  0.35, 1, 'en_h',  'en_g',     'vss'),
+    'xpre.xmd7p': ('pmos', 0.5,  0.35, 1, 'en_i',  'en_h',     'vdd'),
+    'xpre.xmd7n': ('nmos', 0.3,  0.35, 1, 'en_i',  'en_h',     'vss'),
     # preamp kick, bias, tail and pull-up
     'xpre.xmk1':  ('nmos', 1.0,  0.13, 1, 'cs',    'en_d',     'kick'),
     'xpre.xmk2':  ('nmos', 1.0,  0.13, 1, 'kick',  'en_i',     'vss'),
-    'xpre.xmb':   ('nmos', 3.0,  1.0,  1, 'bias',  'bias',     'vss'),
-    'xpre.xmb2':  ('nmos', 3.0,  1.0,  1, 'pbias', 'bias',     'vss'),
-    'xpre.xmpb':  ('pmos', 3.0,  1.0,  1, 'pbias', 'pbias',    'vdd'),
-    'xpre.xmt':   ('nmos', 36.0, 1.0,  4, 'cs',    'bias',     'vss'),
+    'xpre.xmb':   ('nmos', 6.0,  1.0,  2, 'bias',  'bias',     'vss'),
+    'xpre.xmb2':  ('nmos', 6.0,  1.0,  2, 'pbias', 'bias',     'vss'),
+    'xpre.xmpb':  ('pmos', 6.0,  1.0,  1, 'pbias', 'pbias',    'vdd'),
+    'xpre.xmt':   ('nmos', 54.0, 1.0,  6, 'tail_d', 'bias',    'vss'),
+    'xpre.xms':   ('nmos', 20.0, 0.13, 2, 'cs',    'tail_g',   'tail_d'),
     'xpre.xmu':   ('pmos', 4.0,  0.13, 1, 'cs',    'en_d',     'vdd'),
+    'xpre.xmc':   ('nmos', 12.5, 1.0,  2, 'gate_b', 'bias',    'gate_b'),
     # preamp input pair and loads
     'xpre.xm1':   ('nmos', 22.0, 0.6,  2, 'mid_n', 'inp',      'cs'),
     'xpre.xm2':   ('nmos', 22.0, 0.6,  2, 'mid_p', 'inn',      'cs'),
-    'xpre.xml1':  ('pmos', 4.8,  0.65, 1, 'mid_n', 'mid_n',    'vdd'),
-    'xpre.xml2':  ('pmos', 4.8,  0.65, 1, 'mid_p', 'mid_p',    'vdd'),
+    'xpre.xml1':  ('pmos', 7.2,  0.65, 1, 'mid_n', 'cm',       'vdd'),
+    'xpre.xml2':  ('pmos', 7.2,  0.65, 1, 'mid_p', 'cm',       'vdd'),
     'xpre.xmh1':  ('pmos', 2.5,  1.0,  1, 'mid_n', 'pbias',    'vdd'),
     'xpre.xmh2':  ('pmos', 2.5,  1.0,  1, 'mid_p', 'pbias',    'vdd'),
+    # preamp tail gate
+    'xpre.xgp1':  ('pmos', 1.0,  0.13, 1, 'gate_n', 'tail_on', 'vdd'),
+    'xpre.xgp2':  ('pmos', 1.0,  0.13, 1, 'gate_b', 'en',      'gate_n'),
+    'xpre.xgn1':  ('nmos', 0.5,  0.13, 1, 'gate_b', 'tail_on', 'vss'),
+    'xpre.xgn2':  ('nmos', 0.5,  0.13, 1, 'gate_b', 'en',      'vss'),
+    'xpre.xgip':  ('pmos', 2.0,  0.13, 1, 'tail_g', 'gate_b',  'vdd'),
+    'xpre.xgin':  ('nmos', 1.0,  0.13, 1, 'tail_g', 'gate_b',  'vss'),
     # StrongARM
     'xarm.xmt':   ('pmos', 8.0,  0.13, 2, 'tail',  'strobe_b', 'vdd'),
     'xarm.xm1':   ('pmos', 9.0,  0.2,  4, 'xn',    'mid_p',    'tail'),
     'xarm.xm2':   ('pmos', 9.0,  0.2,  4, 'xp',    'mid_n',    'tail'),
-    'xarm.xm3':   ('pmos', 2.0,  0.13, 1, 'arm_n', 'arm_p',    'xn'),
-    'xarm.xm4':   ('pmos', 2.0,  0.13, 1, 'arm_p', 'arm_n',    'xp'),
+    'xarm.xm3':   ('pmos', 4.0,  0.13, 1, 'arm_n', 'arm_p',    'xn'),
+    'xarm.xm4':   ('pmos', 4.0,  0.13, 1, 'arm_p', 'arm_n',    'xp'),
     'xarm.xm5':   ('nmos', 1.0,  0.13, 1, 'arm_n', 'arm_p',    'vss'),
     'xarm.xm6':   ('nmos', 1.0,  0.13, 1, 'arm_p', 'arm_n',    'vss'),
     'xarm.xeq':   ('nmos', 0.5,  0.13, 1, 'xn',    'strobe_b', 'xp'),
     'xarm.xr3':   ('nmos', 0.5,  0.13, 1, 'arm_n', 'strobe_b', 'vss'),
     'xarm.xr4':   ('nmos', 0.5,  0.13, 1, 'arm_p', 'strobe_b', 'vss'),
-    # SR latch
-    'xsr.xp1':    ('pmos', 1.0,  0.13, 1, 'n1',    'arm_n',    'vdd'),
-    'xsr.xp2':    ('pmos', 2.0,  0.13, 1, 'q',     'qb',       'n1'),
-    'xsr.xn1':    ('nmos', 0.5,  0.13, 1, 'q',     'arm_n',    'vss'),
-    'xsr.xn2':    ('nmos', 0.5,  0.13, 1, 'q',     'qb',       'vss'),
-    'xsr.xp3':    ('pmos', 1.0,  0.13, 1, 'n2',    'arm_p',    'vdd'),
-    'xsr.xp4':    ('pmos', 2.0,  0.13, 1, 'qb',    'q',        'n2'),
-    'xsr.xn3':    ('nmos', 0.5,  0.13, 1, 'qb',    'arm_p',    'vss'),
-    'xsr.xn4':    ('nmos', 0.5,  0.13, 1, 'qb',    'q',        'vss'),
+    # SR latch: input inverters, NAND latch and output drivers
+    'xsr.xip1':   ('pmos', 0.7,  0.13, 1, 'set_b',    'arm_p',    'vdd'),
+    'xsr.xin1':   ('nmos', 1.4,  0.13, 1, 'set_b',    'arm_p',    'vss'),
+    'xsr.xip2':   ('pmos', 0.7,  0.13, 1, 'reset_b',  'arm_n',    'vdd'),
+    'xsr.xin2':   ('nmos', 1.4,  0.13, 1, 'reset_b',  'arm_n',    'vss'),
+    'xsr.xlp1':   ('pmos', 1.5,  0.13, 1, 'latch_q',  'set_b',    'vdd'),
+    'xsr.xlp2':   ('pmos', 1.5,  0.13, 1, 'latch_q',  'latch_qb', 'vdd'),
+    'xsr.xln1':   ('nmos', 1.5,  0.13, 1, 'latch_q',  'set_b',    'stack_q'),
+    'xsr.xln2':   ('nmos', 1.5,  0.13, 1, 'stack_q',  'latch_qb', 'vss'),
+    'xsr.xlp3':   ('pmos', 1.5,  0.13, 1, 'latch_qb', 'reset_b',  'vdd'),
+    'xsr.xlp4':   ('pmos', 1.5,  0.13, 1, 'latch_qb', 'latch_q',  'vdd'),
+    'xsr.xln3':   ('nmos', 1.5,  0.13, 1, 'latch_qb', 'reset_b',  'stack_qb'),
+    'xsr.xln4':   ('nmos', 1.5,  0.13, 1, 'stack_qb', 'latch_q',  'vss'),
+    'xsr.xop1':   ('pmos', 3.0,  0.13, 1, 'q',        'set_b',    'vdd'),
+    'xsr.xop2':   ('pmos', 3.0,  0.13, 1, 'q',        'latch_qb', 'vdd'),
+    'xsr.xon1':   ('nmos', 3.0,  0.13, 1, 'q',        'set_b',    'drive_q'),
+    'xsr.xon2':   ('nmos', 3.0,  0.13, 1, 'drive_q',  'latch_qb', 'vss'),
+    'xsr.xop3':   ('pmos', 3.0,  0.13, 1, 'qb',       'reset_b',  'vdd'),
+    'xsr.xop4':   ('pmos', 3.0,  0.13, 1, 'qb',       'latch_q',  'vdd'),
+    'xsr.xon3':   ('nmos', 3.0,  0.13, 1, 'qb',       'reset_b',  'drive_qb'),
+    'xsr.xon4':   ('nmos', 3.0,  0.13, 1, 'drive_qb', 'latch_q',  'vss'),
     # strobe inverter
     'xsip':       ('pmos', 4.0,  0.13, 2, 'strobe_b', 'strobe', 'vdd'),
     'xsin':       ('nmos', 2.0,  0.13, 1, 'strobe_b', 'strobe', 'vss'),
 }
 
 # bias resistor (w, total l, series segments) and capacitor (w, l), in um
-RESISTOR = (0.5, 288.0, 12)
+RESISTOR = (0.5, 144.0, 12)
+LOAD_RESISTOR = (0.5, 6.5)
 CAPACITOR = (16.0, 16.0)
 
 # input pair: one-finger units a side, and their order along the row (A is
@@ -534,6 +556,14 @@ def build():
     mirror = Device('xpre.xmb')
     mirror_helper = Device('xpre.xmb2')
     tail = Device('xpre.xmt')
+    # the tail switch in two halves, one on each side of the tail
+    half_switch = DEVICES['xpre.xms'][1] / 2
+    switches = [Device('xpre.xms', source='side', width=half_switch),
+                Device('xpre.xms', source='side', width=half_switch, mirror=True)]
+    # the switch's charge compensation in two halves at the ends of the row
+    half_compensation = DEVICES['xpre.xmc'][1] / 2
+    compensation = [Device('xpre.xmc', source='side', width=half_compensation),
+                    Device('xpre.xmc', source='side', width=half_compensation, mirror=True)]
     units = {'A': 'xpre.xm1', 'B': 'xpre.xm2'}
     unit_width = DEVICES['xpre.xm1'][1] / PAIR_UNITS
     order = (PAIR_ORDER * PAIR_UNITS)[:2 * PAIR_UNITS]
@@ -573,23 +603,41 @@ def build():
     kick_high = (Device('xpre.xmk1', source='side', mirror=True), Device('xpre.xmu', mirror=True))
     kick_low = (Device('xpre.xmk2', mirror=True), None)
     enable = [kick_low] + chain[:1:-1] + [kick_high] + chain[1::-1]
-    latch = [(Device('xsr.xn3'), Device('xsr.xp3')),
-             (Device('xsr.xn4'), Device('xsr.xp4', source='side')),
-             (Device('xsr.xn2', mirror=True), Device('xsr.xp2', source='side', mirror=True)),
-             (Device('xsr.xn1', mirror=True), Device('xsr.xp1', mirror=True))]
+    # set half on the left under arm_p, reset half mirrored on the right
+    latch = [(Device('xsr.xin1'), Device('xsr.xip1')),
+             (Device('xsr.xln1', source='side'), Device('xsr.xlp1')),
+             (Device('xsr.xln2'), Device('xsr.xlp2')),
+             (Device('xsr.xon1', source='side'), Device('xsr.xop1')),
+             (Device('xsr.xon2'), Device('xsr.xop2')),
+             (Device('xsr.xon4', mirror=True), Device('xsr.xop4', mirror=True)),
+             (Device('xsr.xon3', source='side', mirror=True), Device('xsr.xop3', mirror=True)),
+             (Device('xsr.xln4', mirror=True), Device('xsr.xlp4', mirror=True)),
+             (Device('xsr.xln3', source='side', mirror=True), Device('xsr.xlp3', mirror=True)),
+             (Device('xsr.xin2', mirror=True), Device('xsr.xip2', mirror=True))]
+    # OR of tail_on and en for the tail switch, at the input end of the chain
+    tail_gate = [(Device('xpre.xgn1'), Device('xpre.xgp1')),
+                 (Device('xpre.xgn2'), Device('xpre.xgp2', source='side')),
+                 (Device('xpre.xgin'), Device('xpre.xgip'))]
+    enable += tail_gate
     inverter = (Device('xsin'), Device('xsip'))
 
     # left edge from the width of the upper rows
-    latch_width = sum(max(n.width(), p.width()) for n, p in latch) + 3 * GAP
+    latch_width = sum(max(n.width(), p.width()) for n, p in latch) + (len(latch) - 1) * GAP
     chain_width = sum(max(d.width() for d in pair if d) + GAP for pair in enable)
-    chain_left = -latch_width / 2 - GAP - chain_width - 1.5
+    # The tail gate and the strobe inverter stand 3.5 and 4.9 um clear of the
+    # latch input columns.  At 1.5 and 2.8 um they put 0.09 fF of tail_g on
+    # arm_p and 0.12 fF of strobe on arm_n, and the offset was 0.62 mV at ff_hot.
+    chain_left = -latch_width / 2 - GAP - chain_width - 3.5
     x_vss, x_vdd = chain_left - 2.0, chain_left - 1.2
-    x_left = x_vss - 0.6
+    x_gate_b = x_vss - 0.6
+    x_left = x_gate_b - 0.6
 
     # R0: bias mirror, tail and the helper bias leg
     y = RAIL + N_TO_RAIL
-    r0 = row(y, False, [mirror, tail, mirror_helper], center=0.0)
-    c01 = Channel('c01', front(r0, False), [['bias'], ['pbias'], ['cs']])
+    r0 = row(y, False, [compensation[0], mirror, switches[0], tail, switches[1], mirror_helper,
+                        compensation[1]], center=0.0)
+    c01 = Channel('c01', front(r0, False),
+                  [['gate_b'], ['tail_g'], ['bias'], ['pbias'], ['tail_d'], ['cs']])
     connect(r0, c01)
 
     # R1: input pair between dummies and substrate tap columns
@@ -601,18 +649,42 @@ def build():
     r1 = row(y, False, [dummies[0]] + spaced + [dummies[1]], center=0.0)
     connect(pair, c01, 's')
     tap_height = unit_width + 1.0
+    r0_left = min(d.outline[0] for d in r0)
+    r0_right = max(d.outline[1] for d in r0)
+    tap_x = {}
     for dummy, side in ((dummies[0], -1), (dummies[1], 1)):
         x0, y0, x1, y1 = dummy.strap
         xt = x0 - 1.2 if side < 0 else x1 + 0.42
+        # the tap's strap runs down to the vss rail, clear of the bias row
+        xt = min(xt, r0_left - 1.6) if side < 0 else max(xt, r0_right + 0.8)
+        tap_x[side] = xt
         Place(xt, y0).reference(pcell('ptap1', w='0.78u', l=f'{tap_height:g}u'))
         rect(M1, min(xt + 0.39, x0), y0, max(xt + 0.39, x1), y1)
         rect(M1, xt + 0.14, RAIL, xt + 0.64, y0 + 0.5)
     # a free track between every two nets, so each output couples alike to its
     # own input and to the other output
     c12 = Channel('c12', front(r1, False),
-                  [['pbias'], ['free'], ['inp'], ['free'], ['mid_n'], ['free'], ['mid_p'], ['free'],
+                  [['cm'], ['pbias'], ['free'], ['inp'], ['free'], ['mid_n'], ['free'], ['mid_p'], ['free'],
                    ['inn']])
     connect(pair, c12, 'dg')
+
+    # load resistors beyond the tap columns, each from its output to cm,
+    # with the cm end brought out on the outer side
+    w_load, l_load = LOAD_RESISTOR
+    x_tap = min(tap_x[-1], -tap_x[1] - 0.78)
+    y_load = c12.bottom - 0.6 - (l_load + 0.28)
+    for side, net in ((-1, 'mid_n'), (1, 'mid_p')):
+        x_center = side * (-x_tap + 2.0)
+        x_origin = x_center - w_load / 2
+        Place(x_origin, y_load).reference(pcell('rppd', w=f'{w_load:g}u', l=f'{l_load:g}u', b='0'))
+        y_top, y_bottom = y_load + l_load + 0.28, y_load - 0.28
+        via(x_center, y_top, 1, 2)
+        c12.add(net, x_center, y_top)
+        x_out = x_center + side * 0.8
+        rect(M1, min(x_center, x_out) - PAD / 2, y_bottom - PAD / 2, max(x_center, x_out) + PAD / 2,
+             y_bottom + PAD / 2)
+        via(x_out, y_bottom, 1, 2)
+        c12.add('cm', x_out, y_bottom)
 
     # R2: StrongARM inputs, loads and helpers beyond the inner units, clear of
     # their drops, and the helper bias diode halves at the ends.  Their fronts
@@ -664,19 +736,24 @@ def build():
     y5 = rail_45[3] + N_TO_RAIL
     c56_bottom = y5 + max(DEVICES[n.name][1] / DEVICES[n.name][3] for n, _ in latch
                           + [inverter]) + GATE_BAR[1]
-    c56 = Channel('c56', c56_bottom, [['arm_p', 'arm_n'], ['qb'], ['q'], ['n2', 'n1', 'strobe'],
-                                      ['strobe_b']])
+    # A column's NMOS drain track lies below its PMOS drain track, so their
+    # drops never overlap.
+    c56 = Channel('c56', c56_bottom, [['arm_p', 'arm_n'], ['stack_q', 'stack_qb'],
+                                      ['drive_q', 'drive_qb'], ['set_b'], ['reset_b'], ['latch_q'],
+                                      ['latch_qb'], ['q', 'strobe'], ['qb'], ['strobe_b']])
     y6 = c56.top + max(DEVICES[p.name][1] / DEVICES[p.name][3] for _, p in latch
                        + [inverter]) + GATE_BAR[1]
     chain_bottom = y5 + max(DEVICES[n.name][1] / DEVICES[n.name][3] for n, _ in enable) \
         + GATE_BAR[1]
     c5e = Channel('c5e', chain_bottom,
-                  [['en', 'en_b', 'en_d', 'en_e', 'en_f', 'en_g', 'en_h', 'en_i']])
+                  [['en', 'en_b', 'en_d', 'en_e', 'en_f', 'en_g', 'en_h', 'en_i'], ['gate_b'], ['gate_n'],
+                   ['tail_g'], ['tail_on']])
     y6e = c5e.top + max(DEVICES[p.name][1] / DEVICES[p.name][3] for _, p in enable if p) \
         + GATE_BAR[1]
     columns(enable, chain_left, y5, y6e)
     columns(latch, -latch_width / 2, y5, y6)
-    x_inverter = latch_width / 2 + 2 * GAP
+    # clear of the reset-side input column, whose gate is arm_n
+    x_inverter = latch_width / 2 + 7 * GAP
     columns([inverter], x_inverter, y5, y6)
     r5 = [n for n, _ in enable + latch + [inverter]]
     r6 = [p for _, p in enable + latch + [inverter] if p is not None]
@@ -688,7 +765,12 @@ def build():
     rect(M5, xb - WIRE / 2, yb - WIRE / 2, xa + WIRE / 2, yb + WIRE / 2)
     rect(M5, xa - WIRE / 2, min(ya, yb) - WIRE / 2, xa + WIRE / 2, max(ya, yb) + WIRE / 2)
     connect([d for pair in latch + [inverter] for d in pair], c56)
-    c5e.extend('en', enable[-1][0].pins['g'][0] + 1.0)
+    c5e.extend('en', max(x for x, _ in c5e.pins['en']) + 1.0)
+    c5e.extend('tail_on', max(x for x, _ in c5e.pins['tail_on']) + 1.0)
+    # tail_g drops to the switch halves left of the chain
+    climb('tail_g', chain_left - 0.6, ['c5e', 'c01'])
+    # gate_b drops to the compensation halves outside the supply risers
+    climb('gate_b', x_gate_b, ['c5e', 'c01'])
     rail_6 = (None, y6 + P_TO_RAIL, None, y6 + P_TO_RAIL + RAIL)
     rail_0 = (None, 0.0, None, RAIL)
     for device in r0 + r5:
@@ -699,14 +781,20 @@ def build():
             to_rail(device, rail_6)
 
     # the StrongARM input drains and sources climb from the load row
+    # The xp riser crosses the arm_p track on its way up, so both drain risers
+    # run on to the arm_n track and the xn riser crosses it alike.  The coupling
+    # of each latch output to its own inner node was 0.08 fF apart before.
     for device in inputs:
         for terminal in ('d', 's'):
             x, y_pin, _ = device.pins[terminal]
-            climb(device.nets[terminal], x, ['c34'], bottom=y_pin)
+            top_y = c34.y('arm_n') if terminal == 'd' else None
+            climb(device.nets[terminal], x, ['c34'], bottom=y_pin, top_y=top_y)
             landing(x, y_pin)
     x_arm = -arm_n[0].pins['d'][0]
     climb('arm_p', -x_arm, ['c34', 'c56'])
-    climb('arm_n', x_arm, ['c34', 'c56'])
+    # arm_n's riser starts as low as arm_p's, so each crosses the xp and xn
+    # track alike
+    climb('arm_n', x_arm, ['c34', 'c56'], bottom=c34.y('arm_p'))
     # strobe_b comes down the middle, so both halves of the StrongARM see it alike
     climb('strobe_b', 0.0, ['c34', 'c56'])
     climb('strobe_b:upper', 0.0, ['c34'])
@@ -785,6 +873,8 @@ def build():
         label(net, M3, x0 + PAD / 2, yt, port=True)
     x0, x1, yt = c5e.spans['en']
     label('en', M3, x1 - PAD / 2, yt, port=True)
+    x0, x1, yt = c5e.spans['tail_on']
+    label('tail_on', M3, x1 - PAD / 2, yt, port=True)
     label('strobe', M3, x_right - 0.7, c56.y('strobe'), port=True)
     # inner nets that the testbenches probe, under their flat names
     for text, net, name in (('mid_p', 'mid_p', 'c12'), ('mid_n', 'mid_n', 'c12'),

@@ -153,3 +153,49 @@ def test_metric_missing_fails(tmp_path):
         flowreport.metric(metrics, "detailedroute__route__drc_errors")
     with pytest.raises(flowreport.FlowReportError):
         flowreport.metric(tmp_path / "absent.json", "detailedroute__route__drc_errors")
+
+
+# ------------------------------------------------------------------------------
+# Routed cmp net and comparator arrival
+# ------------------------------------------------------------------------------
+def test_cmp_net_capacitance_and_pins():
+    pins, wire, cells = flowreport.cmp_net(case("flow_cmp_net.rpt")["cmp net"])
+    # the larger of each min-max pair, in pF
+    assert pins == pytest.approx(0.0172)
+    assert wire == pytest.approx(0.0227)
+    assert len(cells) == 11 and cells.count("sg13g2_dfrbpq_1") == 1
+
+
+def test_cmp_net_without_wire_fails():
+    lines = [line for line in case("flow_cmp_net.rpt")["cmp net"] if "Wire" not in line]
+    with pytest.raises(flowreport.FlowReportError):
+        flowreport.cmp_net(lines)
+
+
+def test_cmp_net_missing_load_fails():
+    lines = [line for line in case("flow_cmp_net.rpt")["cmp net"] if "decision_bit[4]" not in line]
+    with pytest.raises(flowreport.FlowReportError):
+        flowreport.cmp_net(lines)
+
+
+def test_arrival_is_latest_either_order(tmp_path):
+    early, late = tmp_path / "early.log", tmp_path / "late.log"
+    early.write_text("delay_ns = 0.9\ncmp_arrival_ns = 1.412\n")
+    late.write_text("cmp_arrival_ns = 1.603\n")
+    assert flowreport.arrival_from_logs([early, late]) == pytest.approx(1.603)
+    assert flowreport.arrival_from_logs([late, early]) == pytest.approx(1.603)
+
+
+def test_arrival_missing_or_garbled_fails(tmp_path):
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("cmp_arrival_ns = nan\n")
+    for paths in ([tmp_path / "absent.log"], [garbled], []):
+        with pytest.raises((OSError, flowreport.FlowReportError, ValueError)):
+            flowreport.arrival_from_logs(paths)
+
+
+def test_table_keeps_comparator_arrival():
+    text = flowreport.arrival_text(1.5, "a test run")
+    table = tomllib.loads("[slow]\n" + text)
+    assert table["comparator"]["cmp_arrival_ns"] == pytest.approx(1.5)
+    assert delays.TABLE_PATH.read_text().count("[comparator]") == 1

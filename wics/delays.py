@@ -18,6 +18,8 @@ FLOP_TO_PIN  = TABLE["clock_to_output_ns"] * 1e-9
 DAC_GATE     = TABLE["dac_launch_ns"] * 1e-9 - CLOCK_TREE - FLOP_TO_PIN
 CMP_DEADLINE = (TABLE["cmp_capture_ns"] - TABLE["cmp_setup_ns"] - TABLE["cmp_wire_ns"]) * 1e-9
 CMP_PATH     = CLOCK_TREE - CMP_DEADLINE
+CMP_FLOPS    = 11
+CMP_LOAD_FF  = TABLE["cmp_pins_ff"] + TABLE["cmp_route_ff"]
 
 if min(CLOCK_TREE, FLOP_TO_PIN, DAC_GATE, CMP_PATH) < 0:
     raise ValueError(f"{TABLE_PATH}: a co-simulation delay comes out negative")

@@ -295,8 +295,30 @@ def first_deadline(timings):
     return min(timings, key=lambda item: item["capture"] - item["setup"] - item["wire"])
 
 
+NET_CAP  = re.compile(r"^\s*(Pin|Wire) capacitance: ([0-9.]+)-([0-9.]+)\s*$")
+NET_LOAD = re.compile(r"^\s*\S+/D input \((sg13g2_\w+)\)")
+
+
+def cmp_net(lines):
+    """Largest pin and wire capacitance of the routed cmp net (pF), and its D-pin cells."""
+    caps = {}
+    cells = []
+    for line in lines:
+        match = NET_CAP.match(line)
+        if match:
+            caps[match[1].lower()] = max(float(match[2]), float(match[3]))
+        match = NET_LOAD.match(line)
+        if match:
+            cells.append(match[1])
+    if set(caps) != {"pin", "wire"}:
+        raise FlowReportError("cmp net section lacks its pin or wire capacitance")
+    if len(cells) != CMP_FLOPS:
+        raise FlowReportError(f"cmp net drives {len(cells)} D pins, not {CMP_FLOPS}")
+    return caps["pin"], caps["wire"], cells
+
+
 def delays(found):
-    """The slow-corner delay table, in ns."""
+    """The slow-corner delay table, in ns and fF."""
     table = {}
 
     launches = []
@@ -329,6 +351,10 @@ def delays(found):
     table["cmp_capture_ns"] = latest["capture"]
     table["cmp_setup_ns"] = latest["setup"]
     table["cmp_wire_ns"] = latest["wire"]
+    pins, wire, cells = cmp_net(need(found, "cmp net"))
+    table["cmp_pins_ff"] = 1e3 * pins
+    table["cmp_route_ff"] = 1e3 * wire
+    table["cmp_plain_flops"] = cells.count("sg13g2_dfrbpq_1")
     return table
 
 
@@ -377,7 +403,54 @@ TABLE_ROWS = (
     ("cmp_capture_ns",      "clock pin to the decision flop that needs cmp first"),
     ("cmp_setup_ns",        "setup of that flop"),
     ("cmp_wire_ns",         "cmp pin to that flop"),
+    ("cmp_pins_ff",         "D pins on the routed cmp net"),
+    ("cmp_route_ff",        "wire of the routed cmp net"),
+    ("cmp_plain_flops",     "D pins of sg13g2_dfrbpq_1 among them, the rest sg13g2_dfrbp_1"),
 )
+
+
+# ------------------------------------------------------------------------------
+# Comparator arrival
+# ------------------------------------------------------------------------------
+ARRIVAL = re.compile(r"^cmp_arrival_ns\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def arrival_from_logs(paths):
+    """Latest cmp arrival after the falling clock edge over comparator bench logs."""
+    values = []
+    for path in paths:
+        text = Path(path).read_text()
+        found = ARRIVAL.findall(text)
+        if len(found) != 1:
+            raise FlowReportError(f"{path}: {len(found)} cmp_arrival_ns lines, not one")
+        value = float(found[0])
+        if not 0 < value < 3:
+            raise FlowReportError(f"{path}: cmp_arrival_ns {value} outside 0 to 3 ns")
+        values.append(value)
+    if not values:
+        raise FlowReportError("no comparator bench log given")
+    return max(values)
+
+
+def arrival_text(arrival, source):
+    return "\n".join([
+        "",
+        "# Latest cmp arrival after the falling edge at the controller's clock pin,",
+        "# strobe chain and loaded comparator at 1 mV, which the flow constrains cmp",
+        "# to. Written by wics/flowreport.py --arrival from the comparator bench at",
+        f"# {source}.",
+        "[comparator]",
+        f"cmp_arrival_ns       = {arrival:.3f}",
+    ]) + "\n"
+
+
+def kept_arrival(path):
+    """The [comparator] section of an existing table, as text."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    start = text.find("\n# Latest cmp arrival")
+    if start < 0 or "[comparator]" not in text[start:]:
+        raise FlowReportError(f"{path} has no [comparator] section; write it with --arrival first")
+    return text[start:]
 
 
 def table_text(table):
@@ -393,18 +466,30 @@ def table_text(table):
         "[slow]",
     ]
     for key, about in TABLE_ROWS:
-        lines.append(f"{key:<20} = {table[key]:.3f}   # {about}")
+        value = table[key]
+        text = f"{value}" if isinstance(value, int) else f"{value:.3f}"
+        lines.append(f"{key:<20} = {text:<6}   # {about}")
     return "\n".join(lines) + "\n"
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m wics.flowreport DELAY_TABLE")
+    """Renew the slow section from the flow, or with --arrival the comparator section from bench logs."""
+    args = sys.argv[1:]
     try:
-        table = delays(sections((FLOW_WORK / TIMING).read_text()))
+        if len(args) >= 4 and args[1] == "--arrival":
+            path, source, logs = args[0], args[2], args[3:]
+            text = Path(path).read_text()
+            start = text.find("\n# Latest cmp arrival")
+            head = text if start < 0 else text[:start]
+            Path(path).write_text(head + arrival_text(arrival_from_logs(logs), source))
+        elif len(args) == 1:
+            kept = kept_arrival(args[0])
+            table = delays(sections((FLOW_WORK / TIMING).read_text()))
+            Path(args[0]).write_text(table_text(table) + kept)
+        else:
+            sys.exit("usage: python3 -m wics.flowreport DELAY_TABLE [--arrival SOURCE BENCH_LOG...]")
     except (OSError, FlowReportError) as error:
         sys.exit(f"flowreport: {error}")
-    Path(sys.argv[1]).write_text(table_text(table))
 
 
 if __name__ == "__main__":

@@ -22,13 +22,28 @@ STEPS = [
 CODE = " ".join(f"d{bit}" for bit in range(9, -1, -1))
 
 # clock buffer and strobe delay, kit cells
-CLOCK_CHAIN = [
+# The strobe is the falling clock edge delayed by about 0.5 ns, so the DAC
+# window gains that time from the comparator half-cycle.
+CLOCK = [
+    ".subckt wics_clock clk clk_ctl strobe vdd vss",
     "xclk_buf     clk_ctl clk   vdd vss sg13g2_buf_4",
     "xclk_inv     clk_n   clk   vdd vss sg13g2_inv_4",
     "xstb_delay   stb_d   clk_n vdd vss sg13g2_dlygate4sd3_1",
     "xstb_buf     strobe  stb_d vdd vss sg13g2_buf_4",
     "xwire_clk    clk_ctl vss cparasitic c=10f",
     "xwire_strobe strobe  vss cparasitic c=10f",
+    ".ends wics_clock",
+]
+
+# A strobe of its own for each comparator in coarse mode. The gate takes the
+# place of the clock inverter, so its enable adds no delay to the strobe.
+GATED_STROBE = [
+    ".subckt wics_strobe clk enable strobe vdd vss",
+    "xstb_gate    clk_n   clk   enable vdd vss sg13g2_nor2b_2",
+    "xstb_delay   stb_d   clk_n vdd vss sg13g2_dlygate4sd3_1",
+    "xstb_buf     strobe  stb_d vdd vss sg13g2_buf_4",
+    "xwire_strobe strobe  vss cparasitic c=10f",
+    ".ends wics_strobe",
 ]
 
 
@@ -43,6 +58,19 @@ def side_lines(side):
     bottoms += " " + " ".join(f"bot_{side}_{node}" for _, _, node, _ in STEPS[:9])
     lines += ["", f"* {side.upper()} side array",
               f"xdac_{side} top_{side} {bottoms} bot_{side}_c1 vrefn vss cdac"]
+    return lines
+
+
+def core_lines(comparators):
+    """Switches, comparators, drivers, arrays and decoupling of one core."""
+    lines = [
+        "* sampling switches",
+        "xsw_p inp top_p track vdd vss bootstrap_switch",
+        "xsw_n inn top_n track vdd vss bootstrap_switch",
+        "",
+    ] + comparators + [""]
+    lines += side_lines("p") + [""] + side_lines("n") + [""]
+    lines += ["* reference decoupling", "xdecap vrefp vrefn vss ref_decap", ""]
     return lines
 
 
@@ -76,20 +104,35 @@ def netlist():
         f".subckt wics_core inp inn clk vrefp vrefn vdd vss {controls} cmp clk_ctl top_p top_n strobe",
         "",
         "* clock buffer and strobe delay",
-        "* The strobe is the falling clock edge delayed by about 0.5 ns, so the DAC",
-        "* window gains that time from the comparator half-cycle.",
-    ] + CLOCK_CHAIN + [
+        "xclock clk clk_ctl strobe vdd vss wics_clock",
         "",
-        "* sampling switches",
-        "xsw_p inp top_p track vdd vss bootstrap_switch",
-        "xsw_n inn top_n track vdd vss bootstrap_switch",
-        "",
+    ] + core_lines([
         "* comparator",
-        "xcmp top_p top_n strobe pre_en cmp cmp_b vdd vss comparator",
+        "xcmp top_p top_n strobe pre_en vdd cmp cmp_b vdd vss comparator",
+    ]) + [".ends wics_core", ""]
+
+    # coarse mode: b(0) to b(5) on the coarse comparator, each comparator
+    # strobed only on its own decisions
+    lines += [
+        "* " + "-" * 78,
+        "* Analog core with the coarse comparator",
+        "* " + "-" * 78,
+        f".subckt wics_core_coarse inp inn clk vrefp vrefn vdd vss {controls}",
+        "+ fine_en coarse_en tail_on cmp cmp_coarse clk_ctl top_p top_n strobe_fine strobe_coarse",
         "",
-    ]
-    lines += side_lines("p") + [""] + side_lines("n") + [""]
-    lines += ["* reference decoupling", "xdecap vrefp vrefn vss ref_decap", "", ".ends wics_core", ""]
+        "* clock buffer and gated strobes",
+        "xclk_buf     clk_ctl clk   vdd vss sg13g2_buf_4",
+        "xwire_clk    clk_ctl vss cparasitic c=10f",
+        "xstb_fine    clk fine_en   strobe_fine   vdd vss wics_strobe",
+        "xstb_coarse  clk coarse_en strobe_coarse vdd vss wics_strobe",
+        "",
+    ] + core_lines([
+        "* comparators",
+        "xcmp top_p top_n strobe_fine pre_en tail_on cmp cmp_b vdd vss comparator",
+        "xcmp_coarse top_p top_n strobe_coarse cmp_coarse cmp_coarse_b vdd vss coarse_comparator",
+    ]) + [".ends wics_core_coarse", ""]
+    lines += ["* " + "-" * 78, "* Clock buffer and strobe delay", "* " + "-" * 78]
+    lines += CLOCK + [""] + GATED_STROBE + [""]
     return "\n".join(lines)
 
 

@@ -21,10 +21,13 @@ TOTAL_LINE = re.compile(r"^cpu_total_s = ([0-9.]+)\s*$", re.MULTILINE)
 BUDGET_S = {
     "channel":           660,
     "dac":               360,
+    "dac_coarse":        360,
     "sampler":           420,
     "comparator":        18,
     "preamp_noise":      18,
     "comparator_offset": 18,
+    "coarse_comparator": 30,
+    "coarse_offset":     12,
     "switch":            18,
     "model":             72,
     "controller":        60,

@@ -15,6 +15,10 @@ LOGIC_EDGE    = 80e-12
 CLOCK_TO_OUT  = delays.CLOCK_TREE + delays.FLOP_TO_PIN
 DAC_GATE      = delays.DAC_GATE
 
+# coarse mode: b(0) to b(5) on the coarse comparator, the preamplifier on from R7
+COARSE_LAST_CYCLE = 7
+COARSE_PRE_CYCLE  = 7
+
 
 class Pwl:
     """Breakpoints of one digital-level PWL source."""
@@ -57,14 +61,19 @@ def clock_points(starts_periods, stop):
     return clock
 
 
-def controller_sources(conversions, idle_start, buffer_delay=0.0):
+def controller_sources(conversions, idle_start, buffer_delay=0.0, coarse=False):
     """PWL sources for track, pre_en and every DAC level.
 
     conversions: list of (start R0, period, bits). Before idle_start the
     controller is idle in its reset state. buffer_delay: track and pre_en lead
-    by this much, for a bench that passes them through a buffer.
+    by this much, for a bench that passes them through a buffer. coarse: the
+    coarse comparator mode, with pre_en rising at R7, coarse_en high from R2
+    to R8, fine_en high from R8 to the next R0 and tail_on low.
     """
     pwl = {"track": Pwl(0), "pre_en": Pwl(0)}
+    if coarse:
+        pwl.update(fine_en=Pwl(0), coarse_en=Pwl(0), tail_on=Pwl(0))
+    pre_cycle = COARSE_PRE_CYCLE if coarse else 2
     for side in ("p", "n"):
         for bit in range(10):
             pwl[f"{side}_a{bit}"] = Pwl(1)
@@ -79,7 +88,12 @@ def controller_sources(conversions, idle_start, buffer_delay=0.0):
         pwl["pre_en"].set(edges[0] + logic, 0)
         apply_state(pwl, states[0], edges[0] + dac)
         pwl["track"].set(edges[2] + logic, 0)
-        pwl["pre_en"].set(edges[2] + logic, 1)
+        pwl["pre_en"].set(edges[pre_cycle] + logic, 1)
+        if coarse:
+            pwl["fine_en"].set(edges[0] + logic, 0)
+            pwl["coarse_en"].set(edges[2] + logic, 1)
+            pwl["coarse_en"].set(edges[COARSE_LAST_CYCLE + 1] + logic, 0)
+            pwl["fine_en"].set(edges[COARSE_LAST_CYCLE + 1] + logic, 1)
         for step in range(1, 11):
             apply_state(pwl, states[step], edges[step + 2] + dac)
     return pwl

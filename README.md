@@ -9,8 +9,14 @@ switches. Eleven decisions follow on a 260 MHz bit clock, with DAC steps of
 first decisions 7.5 LSB of redundancy, so the early steps are strobed before
 they settle, and a redundancy adder forms the code. The references are 1.1 V
 and 0.1 V from off chip into on-chip decoupling. The comparator (a gated NMOS
-preamplifier with diode loads, a PMOS StrongARM and an SR latch) is drawn by a
-script, clean in DRC and LVS, and every bench simulates its extraction.
+preamplifier with PMOS loads biased from its output common mode, a PMOS
+StrongARM and an SR latch) is drawn by a script, clean in DRC and LVS, and
+every bench simulates its extraction under the load of the routed cmp net and
+the eleven decision flops. A coarse comparator (a double-tail latch on the top
+plates) and a tail switch in the preamplifier are built for a coarse mode that
+takes b(0) to b(5) from the coarse comparator. Their benches drive them with
+the controller's patterns, and the controller, the channel and the model do
+not carry the mode yet.
 
 ## 1 Block diagram
 
