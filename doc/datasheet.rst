@@ -20,8 +20,8 @@ The main features are:
 
 - 20 MS/s from a 260 MHz bit clock, 13 bit cycles a conversion, two of them
   tracking
-- about 59 dB SNDR at 7 MHz and -1 dBFS at every corner with mismatch (model)
-- 0.30 mW at 20 MS/s at typical conditions, controller excluded
+- about 58 to 59 dB SNDR at 7 MHz and -1 dBFS at every corner with mismatch (model)
+- 0.38 mW at 20 MS/s at typical conditions, controller excluded
 - comparator of a gated NMOS preamplifier, a PMOS StrongARM and an SR latch,
   drawn and extracted
 - synthesizable controller on the kit's standard cells, 225 cells after the
@@ -151,9 +151,10 @@ comparator's input common mode at the input common mode, so only the 1-LSB
 step moves it (by 1 mV at most).
 
 Decisions b(0) to b(5) absorb an error of up to 7.5 LSB at their strobes, so
-the first six DAC steps may strobe unsettled and the preamplifier's turn-on
-kick falls on b(0). The last four steps have no redundancy. The comparator
-offset is not trimmed.
+the first five DAC steps may strobe unsettled and the preamplifier's turn-on
+kick falls on b(0). Step 6 (the first 8-LSB step, decided by b(6)) and the
+last four steps have no redundancy, so an error at their strobes goes into
+the code. The comparator offset is not trimmed.
 
 5 Electrical characteristics
 ============================
@@ -172,7 +173,9 @@ periodic noise analysis.
 .. include:: characteristics.rst
 
 The untrimmed comparator offset over 30 mismatch samples at tt has a mean and
-three sigma that span -3.40 to +3.81 LSB (row offset_stretch, within 4 LSB).
+three sigma that span -3.54 to +3.67 LSB (row offset_stretch, within 4 LSB).
+The comparator is judged under the channel's load on cmp, the D pins of the
+eleven decision flip-flops and the routed net.
 The crossings of the supply and temperature ranges, and of the passives
 against the transistors, are recorded in the crossing results (Wics crossing
 corners, sections 1 and 2).
@@ -182,8 +185,9 @@ corners, sections 1 and 2).
 
 The model's spectrum at the lowest SNDR of each corner is shown below, from
 `make linearity` (the model bench with 8 mismatch samples at each corner,
-65536 samples at 6.9974 MHz and -1 dBFS), run on commit 07c8e55. The
-long records give 59.01 to 60.00 dB SNDR.
+65536 samples at 6.9974 MHz and -1 dBFS), run on commit 07c8e55 with the
+comparator as it was before it was rebuilt for its load. It was not run again
+on the present comparator. The long records gave 59.01 to 60.00 dB SNDR.
 
 .. image:: model_spectrum.png
 
@@ -201,11 +205,13 @@ are shown below, from the channel bench of the run of section 5.
 The comparator delay from strobe to SR latch output against the differential
 input is shown below for both output edges, from `make curves` (extracted
 comparator, each measured decision following a 10 mV decision of the other
-sign), run on commit beabc37, whose comparator and bench are those of the
-run of section 5. The +0.1 mV decision came out wrong at every
-corner and the +0.3 mV decision at ff_hot, so those points are left out. The
-offset of the extracted comparator without mismatch and the memory of the
-preceding -10 mV decision were not told apart.
+sign), run on the circuits and benches of commit 0a2d13d. The curve bench
+loads q with one flip-flop D pin, lighter than the channel's cmp net, so its
+delays are shorter than the delay row's under the channel's load (1.070 ns at
+1 mV at ss_cold). The +0.1 mV and +0.3 mV decisions came out wrong at every
+corner, so those points are left out. The offset of the extracted comparator
+without mismatch (about 0.4 mV) and the memory of the preceding -10 mV
+decision were not told apart.
 
 .. image:: comparator_delay.png
 
@@ -220,7 +226,7 @@ Every row of the specification is judged by `signoff` from the project's
 benches (signoff/wics.toml and signoff/comparator.toml), at the three corners
 and with fixed-seed mismatch samples where the row asks for them. The design
 review of the plan and of each build, with its failing cases and fixes, is
-kept in the design review (Wics design review, sections 1 to 5), and the
+kept in the design review (Wics design review, sections 1 to 7), and the
 failures met while designing in the design notes.
 
 The planted faults, each applied to a copy of the project, are listed in the
@@ -238,10 +244,10 @@ following table with the item that caught them in the run of section 5.
      - 463.6 to 555.6 ohm against 150 ohm
    * - one input-pair finger wired to the other side (comparator layout)
      - LVS of signoff/comparator.toml
-     - 25 nmos in the layout against 24 in the schematic
+     - 36 nmos in the layout against 35 in the schematic
    * - unit counts of the step 5 b-half and step 6 a-half swapped
      - row sndr (model bench capacitance run)
-     - 36.96 to 37.05 dB over 24 runs against 55 dB
+     - 36.97 to 37.07 dB over 24 runs against 55 dB
    * - repeated 16 weight dropped from the redundancy adder
      - row controller_bench
      - 7330 failures

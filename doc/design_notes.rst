@@ -1084,9 +1084,9 @@ PMOS pair matches better, but 8/1 um carries only 6.4 uA at ss_cold and costs
 -------------------------------------
 
 Decisions b(1) to b(5) absorb 7.5 LSB in coarse mode. The budget of the plan's
-coarse comparator mode, filled in with the figures of the sign-off run of the
-working tree on 2026-12-22 (dac_coarse and coarse_offset benches) and of the
-crossing runs of the same tree (ff, 1.14 V, 100 C), is given in the following
+coarse comparator mode, filled in with the figures of the clean-clone .ci/run
+of commit 0a2d13d (dac_coarse and coarse_offset benches) and of the crossing
+runs of the same circuits (ff, 1.14 V, 100 C), is given in the following
 table in LSB at the top plates, with the random terms added in quadrature. No
 .noise estimate of the coarse comparator was made. Its noise is taken as
 0.6 mV rms, the upper end of a hand estimate of 0.4 to 0.6 mV for an

@@ -34,88 +34,114 @@ not carry the mode yet.
 
 All figures below come from one run of `.ci/run` (`make test`, which runs
 `signoff run` on signoff/comparator.toml and signoff/wics.toml) on a clean
-clone of commit 07c8e55 with an empty HOME, on 2026-12-22, on 8 cores. Both
-verdicts were SIGNOFF PASS, and the four planted faults were caught. The
-comparator is simulated as its Magic extraction (parasitics "c") in every
-bench, and every other block as its schematic. Model figures come from the
-Python model with parameters from block runs at the same corner and mismatch
-sample. Limits are the specification's. Margin is taken at the worst corner.
-The datasheet (doc/datasheet.rst) gives the same figures with min, typ and
-max, the power of each supply and the curves.
+clone of commit 0a2d13d with an empty HOME, on 2026-12-22, on 8 cores. The
+verdicts were SIGNOFF PASS for the comparator and SIGNOFF OPEN for the
+channel, whose only failing rows are the two offset rows of the coarse
+comparator, listed in signoff/pending after three recorded attempts. Every
+row of the signed-off channel is met, and the four planted faults were
+caught. The comparator is simulated as its Magic extraction (parasitics "c")
+in every bench, and every other block as its schematic. Model figures come
+from the Python model with parameters from block runs at the same corner and
+mismatch sample. Limits are the specification's, and those of the coarse
+comparator are its own rows. Margin is taken at the worst corner. The
+datasheet (doc/datasheet.rst) gives the same figures with min, typ and max,
+the power of each supply and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| conversion fit error, 16 dc levels (LSB) | at most 1.5 | 0.525 | 0.471 | 0.459 | extracted comparator | 0.975 | met |
-| DAC error at strobe, redundant steps (LSB) | at most 4 | 2.138 | 3.524 | 1.643 | extracted comparator | 0.476 | met |
-| DAC error at strobe, last four steps (LSB) | at most 0.5 | 0.314 | 0.382 | 0.261 | extracted comparator | 0.118 | met |
-| comparator delay at 1 mV (ns) | at most 1.2 | 0.661 | 1.042 | 0.480 | extracted | 0.158 | met |
-| comparator delay at 1.14 V, 100 C (ns) | at most 1.2 | 0.728 | 0.956 | 0.568 | extracted | 0.244 | met |
-| comparator noise, .noise estimate (mV rms) | at most 0.6 | 0.281 | 0.249 | 0.332 | extracted | 0.268 | met |
-| comparator noise at 1.14 V, 100 C, .noise estimate (mV rms) | at most 0.6 | 0.375 | 0.364 | 0.384 | extracted | 0.216 | met |
-| sampler SFDR, 64 held samples, converting (dB) | at least 64 | 81.44 | 76.63 | 84.95 | extracted comparator | 12.63 | met |
-| SNDR at 6.9971 MHz, -1 dBFS, lowest of 8 mismatch samples (dB) | at least 55 | 59.33 | 59.57 | 59.10 | model | 4.10 | met |
-| SNDR, stretch (dB) | at least 57 | 59.33 | 59.57 | 59.10 | model | 2.10 | met |
-| model against transistors, 16 dc levels (LSB) | at most 1 | 0 | 1 | 1 | model, extracted comparator | 0 | met |
-| power at 20 MS/s (mW) | at most 1.2 | 0.2964 | | | extracted comparator | 0.904 | met |
+| conversion fit error, 16 dc levels (LSB) | at most 1.5 | 0.46 | 0.488 | 0.476 | extracted comparator | 1.012 | met |
+| DAC error at strobe, redundant steps (LSB) | at most 4 | 0.932 | 0.712 | 1.029 | extracted comparator | 2.971 | met |
+| DAC error at strobe, last four steps (LSB) | at most 0.5 | 0.109 | 0.063 | 0.238 | extracted comparator | 0.262 | met |
+| comparator delay at 1 mV, channel load (ns) | at most 1.2 | 0.699 | 1.070 | 0.508 | extracted | 0.130 | met |
+| comparator delay at 1.14 V, 100 C (ns) | at most 1.2 | 0.750 | 0.978 | 0.588 | extracted | 0.222 | met |
+| comparator noise, .noise estimate (mV rms) | at most 0.6 | 0.361 | 0.305 | 0.454 | extracted | 0.146 | met |
+| comparator noise at 1.14 V, 100 C, .noise estimate (mV rms) | at most 0.6 | 0.500 | 0.488 | 0.513 | extracted | 0.087 | met |
+| sampler SFDR, 64 held samples, converting (dB) | at least 64 | 77.64 | 74.75 | 78.38 | extracted comparator | 10.75 | met |
+| sampler SFDR at 1.14 V, 100 C (dB) | at least 64 | | 78.06 | | extracted comparator | 14.06 | met |
+| SNDR at 6.9971 MHz, -1 dBFS, lowest of 8 mismatch samples (dB) | at least 55 | 58.84 | 59.11 | 58.12 | model | 3.12 | met |
+| SNDR at 1.14 V, 100 C, lowest of 8 samples (dB) | at least 55 | 57.68 | 57.86 | 57.57 | model | 2.57 | met |
+| SNDR, stretch (dB) | at least 57 | 58.84 | 59.11 | 58.12 | model | 1.12 | met |
+| model against transistors, 16 dc levels (LSB) | at most 1 | 1 | 1 | 1 | model, extracted comparator | 0 | met |
+| power at 20 MS/s (mW) | at most 1.2 | 0.379 | | | extracted comparator | 0.821 | met |
 | sampling switch on-resistance, 0.1 to 1.1 V (ohm) | at most 150 | 71.4 | 94.7 | 63.2 | schematic | 55.3 | met |
-| sampling switch gate stress (V) | at most 1.65 | 1.115 | 1.120 | 1.119 | schematic | 0.530 | met |
-| bootstrap device stress (V) | at most 1.65 | 1.524 | 1.523 | 1.528 | schematic | 0.122 | met |
+| sampling switch gate stress (V) | at most 1.65 | 1.120 | 1.131 | 1.119 | schematic | 0.519 | met |
+| bootstrap device stress (V) | at most 1.65 | 1.548 | 1.543 | 1.546 | schematic | 0.102 | met |
 | controller bench failures | 0 | 0 | | | RTL in Verilator | | met |
 | outputs unknown or off their reset level in reset | 0 | 0 | | | RTL in Icarus | | met |
-| flow setup slack, slow and fast (ns) | at least 0 | 0.0411 | | | routed controller | 0.0411 | met |
-| flow hold slack, slow and fast (ns) | at least 0 | 0.126 | | | routed controller | 0.126 | met |
+| flow setup slack, slow and fast (ns) | at least 0 | 0.0511 | | | routed controller | 0.0511 | met |
+| flow hold slack, slow and fast (ns) | at least 0 | 0.1257 | | | routed controller | 0.1257 | met |
 | detailed-route violations | 0 | 0 | | | routed controller | | met |
-| decision to flag clock skew (ps, goal) | at most 20 | 0.2 | | | routed controller | 19.8 | met |
-| comparator offset, 3 sigma of 30 samples (LSB, stretch) | within 4 | 3.81 | | | extracted | 0.19 | met |
+| decision to flag clock skew (ps, goal) | at most 20 | 0.1 | | | routed controller | 19.9 | met |
+| comparator offset, 3 sigma of 30 samples (LSB, stretch) | within 4 | -3.54 to 3.67 | | | extracted | 0.33 | met |
+| coarse comparator delay at 1 mV, six-flop load (ns) | at most 1.2 | 0.836 | 1.089 | 0.710 | schematic | 0.111 | met |
+| coarse comparator delay at 1.14 V, 100 C (ns) | at most 1.2 | 0.958 | 1.161 | 0.804 | schematic | 0.039 | met |
+| DAC error at strobe, redundant steps, coarse mode (LSB) | at most 1.5 | 0.473 | 0.247 | 0.686 | extracted comparator | 0.814 | met |
+| coarse minus fine offset, 3 sigma about the mean of 30 samples (LSB) | within 5.5 | -5.31 to 5.52 | | | schematic coarse, extracted fine | -0.02 | missed |
+| the same at ff, 1.14 V, 100 C (LSB) | within 5.5 | | | -5.77 to 6.23 | schematic coarse, extracted fine | -0.73 | missed |
+
+The comparator benches load cmp as the channel does: the D pins of the
+eleven decision flops (17.2 fF) and the routed net (21.9 fF) from the flow
+report, the channel's own clock buffer and strobe delay, and each decision
+read at the controller's capture instant. The overload-recovery decisions land
+at the channel's DAC launch. The flow constrains cmp to the latest arrival
+measured there at the slow corners, 1.492 ns after the falling clock edge.
 
 signoff/comparator.toml holds the drawn comparator alone. Its DRC deck found
-no error, LVS matched, and its delay row gave 0.662, 1.044 and 0.481 ns at
-tt, ss_cold and ff_hot on the extraction. The cell is 66.8 x 63.7 um
-(4258 um2 by LVS). Its layout is shown below.
+no error, LVS matched, and its delay row gave 0.702, 1.074 and 0.510 ns at
+tt, ss_cold and ff_hot on the extraction. The cell is 84.8 x 73.2 um
+(6208 um2 by LVS). Its layout is shown below.
 
 ![Comparator layout](doc/comparator_layout.png)
 
 The planted faults were caught as follows: the boost capacitor returned to vss
 gave 463.6 to 555.6 ohm of switch on-resistance, the swapped unit counts of
-the step 5 b-half and step 6 a-half gave 36.96 to 37.05 dB of model SNDR over
+the step 5 b-half and step 6 a-half gave 36.97 to 37.07 dB of model SNDR over
 the 24 runs, the adder without its repeated 16 weight gave 7330 controller
 bench failures, and the miswired input-pair finger failed LVS.
 
-The model bench takes about 10 s of CPU a run alone at tt (10 to 19 s with
-eight runs at once). At tt the model gives the same 16 codes as the
-transistors, 28, 92, 157, 221, 286, 350, 415, 479, 544, 608, 673, 737, 802,
-866, 930 and 995, and it differs by 1 LSB on two levels at ss_cold and on two
-at ff_hot. Its LSB is within 0.02 % of the channel fit at every corner
-(1.8612, 1.8645 and 1.8585 mV). `make linearity` on the same commit (8
-mismatch samples at each corner) gave a peak INL of 0.36 LSB, a peak DNL of 0.31 LSB, no missing code
-and 59.01 to 60.00 dB SNDR on 65536-sample records.
+The coarse comparator is a double-tail latch with an NMOS pair on the top
+plates, 18.5 to 19.2 fF of input capacitance a side in reset. In coarse mode
+the dac_coarse bench strobes it after R2 to R7 and the fine comparator after
+R8 to R12, with the preamplifier's tail off until R7. Step 6, the first fine
+decision, reads 0.03 to 0.15 LSB at the StrongARM input against its 0.25 LSB
+target. The offset of the coarse comparator against the fine one misses its
+rows, but the redundancy budget of coarse mode closes at 6.12 of 7.5 LSB at tt
+and 7.02 at ff, 1.14 V, 100 C (design notes, notes 7.9 and 7.10).
+
+The model gives the 16 codes of the transistors within 1 LSB at every
+corner. `make linearity` was last run on commit 07c8e55, before the comparator
+was rebuilt, and was not run again. It then gave a peak INL of 0.36 LSB, a
+peak DNL of 0.31 LSB, no missing code and 59.01 to 60.00 dB SNDR on
+65536-sample records.
 
 The controller went through the stock OpenROAD flow in 225 standard cells.
-Each decision flop shares a sg13g2_lgcp_1 clock gate with its decided flag,
-and their clock pins differ by 0.2 ps. At the level gates the flag still leads
-its decision by up to 25.7 ps at the slow corner (design notes, note 3.9). The
-delays of the flow's slow corner (DAC levels 1.159 ns after the clock pin)
-set the co-simulation and every bench timing through wics/delays.toml, which
-cost 0.32 LSB of the redundant DAC row at ss_cold against the first
-estimates (3.524 against 3.203 LSB).
+Each decision flop shares a sg13g2_lgcp_1 clock gate with its decided flag.
+Their clock pins differ by 0.1 ps, and at the level gates the flag still leads
+its decision by up to 14.7 ps at the slow corner (design notes, note 3.9). The
+delays of the flow's slow corner (DAC levels 1.149 ns after the clock pin) set
+the co-simulation and every bench timing through wics/delays.toml.
 
 The sampler with every bottom plate in reset, which the channel never
 presents to the comparator after b(0), gave 59.15, 63.06 and 56.08 dB in the
-clean-clone run of commit b264aef, below 64 dB. It is no longer run in CI
+clean-clone run of commit b264aef, below 64 dB. It is not run in CI
 (`make sampler-static`) and is listed in signoff/pending.
 
-The crossings of the specification's ranges were run once with
-`make crossings` on commit c7a262e with the extracted comparator, before the
-delay table. Every row was met at every crossing, the closest being
-comparator delay 1.011 ns, DAC error 2.46 and 0.426 LSB (all at ss, 1.14 V,
--25 C with bcs passives), noise 0.384 mV and sampler SFDR 73.66 dB. Every
-figure is recorded in doc/crossings.rst.
+The crossings of the specification's ranges were run with `make crossings` on
+the circuits and benches of commit 0a2d13d. Every row was met at every
+crossing, the closest being comparator delay 1.034 ns (ss, 1.14 V, -25 C with
+bcs passives), coarse comparator delay 1.161 ns (ss, 1.14 V, 100 C), noise
+0.513 mV and exact DAC error 0.203 LSB (ff, 1.14 V, 100 C), and sampler SFDR
+73.29 dB (ss, 1.14 V, -25 C with bcs passives). Every figure is recorded in doc/crossings.rst.
 
-`make test` took 1068 s of wall time, and `.ci/run` 96.2 CPU minutes in all.
-`.ci/run` prints the CPU time of every bench run against its budget. With
-eight runs at once the converting sampler bench took 675 to 732 s of CPU
-against its 420 s budget, which is listed in signoff/pending. Every other run
-kept its budget.
+`make test` took 1934 s of wall time, and `.ci/run` 167 CPU minutes in all,
+with a crossing run of four sampler benches sharing the machine for the first
+25 minutes of it, so the wall time is not a measure of CI alone. `.ci/run`
+prints the CPU time of every bench run against its budget. The bench runs
+took 161.6 CPU minutes, against the plan's 160. Over their budgets were the
+converting sampler bench (985 to 1141 s against 420 s), the offset deck of
+both comparators (27 to 42 s against 12 s, 60 runs) and the loaded comparator
+bench (35 to 46 s against 18 s), which are listed in signoff/pending. Every
+other run kept its budget.
 
 ## 3 Layout of the repository
 
@@ -160,8 +186,8 @@ of every run.
 
 `make layout` draws the comparator into build/gds/comparator.gds, and
 `make layout-picture` renders doc/comparator_layout.png from it. `make crossings`
-runs the comparator, preamp_noise, dac and sampler benches at the four
-crossing corners, outside CI.
+runs the comparator, coarse_comparator, preamp_noise, dac, dac_coarse and
+sampler benches at the four crossing corners, outside CI.
 
 The other targets that run outside CI are listed in the following table.
 
@@ -171,5 +197,5 @@ The other targets that run outside CI are listed in the following table.
 | `make curves` | comparator delay against input at the three corners (doc/comparator_delay.png) |
 | `make sampler-static` | sampler with every bottom plate in reset at the three corners |
 | `make flow` | the controller's stock OpenROAD flow and its figures, in build/flow |
-| `make delays` | a fresh flow run, then the delay table wics/delays.toml and everything generated from it |
+| `make delays` | the comparator bench at the slow corners for the cmp arrival, a fresh flow run constrained to it, then the delay table wics/delays.toml and everything generated from it |
 | `make datasheet` | the generated tables of doc/datasheet.rst (doc/characteristics.rst) and doc/channel_codes.png from the sign-off run in build/signoff/wics |
