@@ -277,5 +277,9 @@ signoff/pending where it applies.
   run holds only for its one conversion near 100 LSB. The redundancy absorbs
   errors only at the strobes of b(0) to b(5), up to step 5. An error at the
   strobe after step 6 (b(6)) or after the last four steps goes into the code.
+- The dac, dac_coarse, sampler and comparator offset benches load the
+  comparator output with one flip-flop input, not with the routed cmp net and
+  the eleven decision flops that the comparator and channel benches carry, so
+  their rows are not yet judged on the channel's load.
 - A deck bench's post step is handed a header file that signoff does not
   write, so the channel bench takes the header from its own deck.
