@@ -39,8 +39,11 @@ xdut in_p in_n clk rst_n vrefp vrefn vdd 0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid
 * ------------------------------------------------------------------------------
 * Every source starts at zero, so the transient starts from zero (uic) instead
 * of an operating point that ngspice reaches only through its fallback.
+* The trtol of 1 that ngspice sets for XSPICE devices stays. Raised to 4 or
+* 7 with xtrtol, it turned decisions on residues of 0.3 to 0.6 LSB at
+* ff_hot and moved three and six codes.
 .control
-save v(in_p) v(in_n) v(xdut.track) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd_pin) v(refp_pin) v(refn_pin) i(vdd_src) i(vrefp_src) i(vrefn_src)
+save v(in_p) v(in_n) v(top_p) v(top_n) v(strobe) v(xdut.track) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd_pin) v(refp_pin) v(refn_pin) i(vdd_src) i(vrefp_src) i(vrefn_src)
 run
 write channel.raw
 

@@ -92,7 +92,7 @@ xload  q  clk_ctl  vddd  vss  fine_decision_load
 * ------------------------------------------------------------------------------
 .control
 save v(strobe) v(clk_ctl) v(q) v(top_p) v(top_n) v(xdut.mid_p) v(xdut.mid_n) v(xdut.xpre.cs) i(vdda) v(vdda)
-tran 10p 37.8n
+tran 20p 37.8n
 
 let half = v(vdda)[0] / 2
 let expected = vector(8)

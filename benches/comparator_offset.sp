@@ -1,12 +1,8 @@
-Wics comparator offset search
+Wics comparator offset search under the channel's load
 * ==============================================================================
 * comparator_offset.sp
 * Comparator trip point by binary search
 * ==============================================================================
-* Every step starts from an operating point with en high and the StrongARM in
-* reset, so no decision carries over into the next one.
-
-.param din = 0
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -15,56 +11,97 @@ vdda   vdda  0  {vdd}
 vddd   vddd  0  {vdd}
 vgnd   vss   0  0
 
+.include $ROOT/benches/lsb.inc
+.include $ROOT/benches/timing.inc
+.include $ROOT/circuits/wics.sp
+
+* ------------------------------------------------------------------------------
+* Clock and strobe
+* ------------------------------------------------------------------------------
+* 260 MHz through 50 ohm into the channel's clock buffer and strobe delay.
+* The clock starts high, so the operating point has the StrongARM in reset.
+* Decision k follows the falling edge at t0 + k period and is captured after
+* the rising edge half a period later.
+.param   period = 3.846154n
+.param   t0     = 0.2n
+.csparam period = {period}
+.csparam t0     = {t0}
+vclk   clk_src  0  pulse({vdd} 0 {t0} 50p 50p {period/2-50p} {period})
+rclk   clk_src  clk  50
+xclock clk  clk_ctl  strobe  vddd  vss  wics_clock
+
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-vinp   src_p  0  dc {0.6 + din / 2}
-vinn   src_n  0  dc {0.6 - din / 2}
-xrsp   src_p  top_p  vss  rppd      w=2u      l=0.5u
-xrsn   src_n  top_n  vss  rppd      w=2u      l=0.5u
+* The DAC array of each side through 50 ohm, so a new level settles with
+* about the 0.15 ns of the channel's drivers.
+vinp   src_p  0  dc 0.6
+vinn   src_n  0  dc 0.6
+xrsp1  src_p  top_p  vss  rppd      w=2u      l=0.5u
+xrsp2  src_p  top_p  vss  rppd      w=2u      l=0.5u
+xrsn1  src_n  top_n  vss  rppd      w=2u      l=0.5u
+xrsn2  src_n  top_n  vss  rppd      w=2u      l=0.5u
 xcap   top_p  vss        cap_cmim  w=42.43u  l=42.43u
 xcan   top_n  vss        cap_cmim  w=42.43u  l=42.43u
 
 * ------------------------------------------------------------------------------
-* Strobe, enable and comparator
+* Comparator and its load
 * ------------------------------------------------------------------------------
-vclk   clk_src  0  pulse(0 {vdd} 0.2n 50p 50p 1.873n 3.846154n)
-xsb1   clk_b    clk_src  vddd  vss  sg13g2_inv_2
-xsb2   strobe   clk_b    vddd  vss  sg13g2_inv_4
 xdut   top_p  top_n  strobe  vddd  vdda  q  qb  vdda  vss  comparator
-xff    ff_q   ff_qb  vss  q  vddd  vddd  vss  sg13g2_dfrbp_1
+xload  q  clk_ctl  vddd  vss  fine_decision_load
 .ic v(q)=0 v(xdut.xsr_latch_q)=0
-
-* real LSB of the array, for the figures in LSB
-.include $ROOT/benches/lsb.inc
 
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* Twelve halvings of +-20 mV leave a 10 uV bracket.  A trip point outside the
-* range ends on a bound and reads as about 10 LSB.
+* Twelve halvings of +-20 mV leave a 10 uV bracket, and a trip point outside
+* the range ends on a bound and reads as about 10.7 LSB. All decisions come
+* from one transient. It is stopped at each DAC launch, the decision captured
+* just before is read from q, and the inputs are moved to the next level.
+* The first decision is discarded, because the StrongARM's inner nodes leave
+* their operating point only with the first strobe, and in the channel the
+* comparator is strobed in every cycle.
+* The 100 ps step limit gave the trip points of a 10 ps limit within
+* 0.021 LSB on three samples at tt, for 40 % of the CPU.
 .control
-save v(xdut.arm_p) v(xdut.arm_n)
+save v(q) v(clk_ctl) v(vdda)
+let steps = 12
 let low = -0.02
 let high = 0.02
-let step = 0
-while step lt 12
-  let middle = (low + high) / 2
-  alterparam din = $&middle
-  reset
-  tran 10p 1.4n
-  meas tran side_p find v(xdut.arm_p) at=1.35n
-  meas tran side_n find v(xdut.arm_n) at=1.35n
-  if side_p gt side_n
-    let high = middle
+let middle = 0
+let step = -1
+while step lt steps
+  let launch = t0 + (step + 1.5) * period + dac_delay
+  stop when time > $&launch
+  if step lt 0
+    let tstop = t0 + (steps + 1.5) * period
+    tran 10p $&tstop 0 100p
   else
-    let low = middle
+    resume
   end
-  destroy all
+  delete all
+
+  if step ge 0
+    let half = v(vdda)[0] / 2
+    let edge = step + 2
+    meas tran rise_time when v(clk_ctl)=$&half rise=$&edge
+    let capture = rise_time + capture_delay
+    meas tran decision find v(q) at=$&capture
+    if decision gt half
+      let high = middle
+    else
+      let low = middle
+    end
+    let middle = (low + high) / 2
+    let level_p = 0.6 + middle / 2
+    let level_n = 0.6 - middle / 2
+    alter vinp dc = $&level_p
+    alter vinn dc = $&level_n
+  end
   let step = step + 1
 end
-let offset_mv = 1000 * (low + high) / 2
-let offset_lsb = offset_mv / (1000 * lsb)
+let offset_mv = 1000 * middle
+let offset_lsb = middle / lsb
 echo "offset_mv = $&offset_mv"
 echo "offset_lsb = $&offset_lsb"
 

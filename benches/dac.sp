@@ -37,8 +37,10 @@ xdut in_p in_n clk vrefp vrefn vdd 0 track pre_en
 + cmp clk_ctl top_p top_n strobe wics_core
 .include $ROOT/circuits/wics.sp
 
-* decision flip-flop load on cmp
-xload cmp_q cmp_qb clk_ctl cmp vdd vdd 0 sg13g2_dfrbp_1
+* decision flops and routed net on cmp, on the controller's own supply
+.include $ROOT/benches/timing.inc
+vddd  vddd 0 {vdd}
+xload cmp clk_ctl vddd 0 fine_decision_load
 
 * ------------------------------------------------------------------------------
 * Run

@@ -40,9 +40,12 @@ xdut in_p in_n clk vrefp vrefn vdd 0 track pre_en
 + wics_core_coarse
 .include $ROOT/circuits/wics.sp
 
-* decision flip-flop loads on cmp and cmp_coarse
-xload        cmp_q        cmp_qb        clk_ctl cmp        vdd vdd 0 sg13g2_dfrbp_1
-xload_coarse cmp_coarse_q cmp_coarse_qb clk_ctl cmp_coarse vdd vdd 0 sg13g2_dfrbp_1
+* decision flops and routed nets on cmp and cmp_coarse, on the controller's
+* own supply
+.include $ROOT/benches/timing.inc
+vddd         vddd       0 {vdd}
+xload        cmp        clk_ctl vddd 0 fine_decision_load
+xload_coarse cmp_coarse clk_ctl vddd 0 coarse_decision_load
 
 * ------------------------------------------------------------------------------
 * Run

@@ -160,6 +160,19 @@ def test_comparator_offset_moves_the_transitions_down(tmp_path):
     assert np.array_equal(codes, np.floor(x + 0.5) + 512)
 
 
+@pytest.mark.parametrize("offset_lsb", [0.0, 0.4, -0.4])
+def test_residue_is_the_input_that_the_code_leaves(tmp_path, offset_lsb):
+    raw = nominal()
+    raw["comparator"]["offset_v"] = offset_lsb * LSB_V
+    parameters = loaded(raw, tmp_path)
+    x = np.array([-0.25, 0.3, 99.6, -300.3, 5.5])
+    bits, residues = model.conversion(parameters, x * LSB_V, noise=False)
+    codes = model.adder_array(bits)
+    assert codes - bits[:, 10] + residues / LSB_V == pytest.approx(x + 511, abs=1e-9)
+    assert np.all(np.abs(residues + offset_lsb * LSB_V) <= LSB_V * 1.000001)
+    assert np.array_equal(bits, model.search(parameters, x * LSB_V, noise=False))
+
+
 def test_noise_off_is_deterministic(tmp_path):
     raw = nominal(scale=1e-3)
     raw["comparator"]["noise_v"] = 2 * LSB_V

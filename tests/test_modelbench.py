@@ -8,7 +8,7 @@ import os
 import numpy as np
 import pytest
 
-from wics import blockruns, channelbench, make_cdac, model, modelbench, rawfile, sar, schedule
+from wics import blockruns, channelbench, delays, make_cdac, model, modelbench, rawfile, sar, schedule
 
 UNIT_F  = 5.0e-15
 WIRE_F  = 40e-15
@@ -257,6 +257,19 @@ def test_offset_has_the_opposite_sign_of_the_trip_point(trip):
     width = 2 * blockruns.OFFSET_RANGE_V / 2 ** blockruns.OFFSET_STEPS
     log = f"trip_low_v = {trip - width / 2}\ntrip_high_v = {trip + width / 2}\n"
     assert blockruns.comparator_offset(log) == pytest.approx(-trip)
+
+
+def test_offset_deck_strobes_and_loads_the_comparator_as_the_channel_does():
+    deck = blockruns.offset_deck("h.spice", "c.spice", 1.2)
+    instances = {line.split()[0]: line.split() for line in deck.splitlines() if line[:1].lower() == "x"}
+    assert instances["xclock"][-1] == "wics_clock"
+    assert instances["xdut"][3] == "strobe"
+    assert instances["xload"][1] == "q" and instances["xload"][-1] == f"c={delays.CMP_LOAD_FF:.1f}f"
+    # the second falling edge strobes the judged decision, read at the capture instant
+    period = schedule.BIT_PERIOD
+    capture = blockruns.OFFSET_CLOCK_FALL + 1.5 * period + delays.CMP_DEADLINE
+    assert f"find v(q) at={capture:.4e}" in deck
+    assert "if decided gt 0.6" in deck
 
 
 @pytest.mark.parametrize("low, high", [(0.015875, 0.016), (-0.016, -0.015875), (0.001, 0.002)])

@@ -58,17 +58,55 @@ def test_report_marks_unread_runs_and_budget(tmp_path):
     assert any("not read for 2 of 4 runs" in line for line in lines)
 
 
+def write_config(folder, name, benches):
+    (folder / "signoff").mkdir(exist_ok=True)
+    text = "".join(f'[[bench]]\nname = "{bench}"\nminutes = {minutes}\n\n' for bench, minutes in benches)
+    (folder / "signoff" / f"{name}.toml").write_text(text)
+
+
 def test_main_reports_each_folder_and_fails_on_an_empty_one(tmp_path, monkeypatch, capsys):
     ticks = os.sysconf("SC_CLK_TCK")
-    make_run(tmp_path / "wics", "dac", "tt", f"(ngspice) {100 * ticks} 0\n")
-    make_run(tmp_path / "comparator", "comparator", "tt", f"(ngspice) {3 * ticks} 0\n")
-    monkeypatch.setattr("sys.argv", ["runtimes", str(tmp_path / "wics"), str(tmp_path / "comparator")])
+    make_run(tmp_path / "build" / "wics", "dac", "tt", f"(ngspice) {100 * ticks} 0\n")
+    make_run(tmp_path / "build" / "comparator", "comparator", "tt", f"(ngspice) {3 * ticks} 0\n")
+    write_config(tmp_path, "wics", [("dac", 10)])
+    write_config(tmp_path, "comparator", [("comparator", 2)])
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr("sys.argv", ["runtimes", "build/wics", "build/comparator"])
     runtimes.main()
     out = capsys.readouterr().out
     assert "CPU total of the bench runs above: 103.0 s" in out
-    monkeypatch.setattr("sys.argv", ["runtimes", str(tmp_path / "missing")])
+    monkeypatch.setattr("sys.argv", ["runtimes", "build/missing"])
     with pytest.raises(SystemExit):
         runtimes.main()
+
+
+def test_main_fails_without_the_time_outs(tmp_path, monkeypatch):
+    ticks = os.sysconf("SC_CLK_TCK")
+    make_run(tmp_path / "build" / "wics", "dac", "tt", f"(ngspice) {100 * ticks} 0\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr("sys.argv", ["runtimes", "build/wics"])
+    with pytest.raises(SystemExit):
+        runtimes.main()
+    write_config(tmp_path, "wics", [])
+    with pytest.raises(SystemExit):
+        runtimes.main()
+
+
+def test_time_outs_read_in_seconds(tmp_path):
+    write_config(tmp_path, "wics", [("dac", 10), ("sampler", 20)])
+    assert runtimes.time_outs(tmp_path / "signoff" / "wics.toml") == {"dac": 600.0, "sampler": 1200.0}
+
+
+def test_run_over_a_third_of_its_time_out_is_marked():
+    rows = [("dac", "tt", 150.0, 199.0), ("dac", "ss_cold", 201.0, 150.0), ("sampler", "tt", 10.0, 401.0),
+            ("model", "tt", 5.0, 4.0)]
+    lines = runtimes.report(rows, {"dac": 600.0, "sampler": 1200.0})
+    by_run = {(line.split()[0], line.split()[1]): line for line in lines[1:len(rows) + 1]}
+    assert "over a third" not in by_run[("dac", "tt")]
+    assert "over a third" in by_run[("dac", "ss_cold")]
+    assert "over a third" in by_run[("sampler", "tt")]
+    assert "over a third" not in by_run[("model", "tt")]
+    assert by_run[("dac", "tt")].split()[5] == "200"
 
 
 def test_command_and_post_totals_count(tmp_path):

@@ -13,12 +13,21 @@ def rule(character):
     return "* " + character * 78
 
 
+# Flops of one kind share D, clock and supplies here, so their copies stay in
+# one state and stand as one kit cell with m. ngspice applies m to every
+# device inside a kit cell (tests/test_decision_load.py), and the eleven
+# separate instances had doubled the CPU time of the dac bench.
+def flop_line(name, count, pins, cell):
+    multiplier = f" m={count}" if count > 1 else ""
+    return f"x{name} {pins} clk d vdd vdd vss {cell}{multiplier}"
+
+
 def load_subckt(name, flops, plain, route_ff, about):
     lines = [f"* {about}", f".subckt {name} d clk vdd vss"]
-    for index in range(flops - plain):
-        lines.append(f"xflop{index} q{index} qb{index} clk d vdd vdd vss sg13g2_dfrbp_1")
-    for index in range(flops - plain, flops):
-        lines.append(f"xflop{index} q{index} clk d vdd vdd vss sg13g2_dfrbpq_1")
+    if flops - plain > 0:
+        lines.append(flop_line("flops", flops - plain, "q qb", "sg13g2_dfrbp_1"))
+    if plain > 0:
+        lines.append(flop_line("flops_plain", plain, "q_plain", "sg13g2_dfrbpq_1"))
     lines += [f"xroute d vss cparasitic c={route_ff:.1f}f", f".ends {name}"]
     return lines
 

@@ -10,7 +10,7 @@ import subprocess
 
 import numpy as np
 
-from wics import dacbench, make_cdac, make_top, rawfile, runtimes, sar, schedule
+from wics import dacbench, delays, make_cdac, make_top, rawfile, runtimes, sar, schedule
 
 GROUPS     = [node for node, _, _ in make_cdac.GROUPS]
 SIDES      = ("p", "n")
@@ -44,8 +44,10 @@ HOLD_DRIFT_V  = 50e-6
 INPUT_ERROR_V = 1e-3
 
 # offset search: eight halvings of +-16 mV leave a 125 uV bracket
-OFFSET_RANGE_V = 0.016
-OFFSET_STEPS   = 8
+OFFSET_RANGE_V    = 0.016
+OFFSET_STEPS      = 8
+OFFSET_CLOCK_FALL = 0.2e-9
+OFFSET_TAIL       = 50e-12
 
 CAPACITANCE_FREQUENCY = 10e6
 
@@ -615,16 +617,25 @@ def preamp_noise(log):
 # ------------------------------------------------------------------------------
 # Comparator offset
 # ------------------------------------------------------------------------------
-def offset_deck(header, netlist):
+def offset_deck(header, netlist, vdd):
     """Trip point of the comparator by a short binary search.
 
     Every step starts from an operating point with the preamplifier on and the
-    StrongARM in reset, so no decision carries over into the next.
+    StrongARM in reset. The channel's clock buffer and strobe delay strobe it
+    twice, q carries the channel's cmp load, and the second decision is read
+    from q at the controller's capture instant.
     """
-    # The inputs are altered in place, because alterparam needs a reset that
-    # parses the netlist again. A time step of 28 ps in place of 10 ps moved
-    # the trip point by 23 uV (tt, sample 1), so the step stays.
+    # The operating point leaves the SR latch balanced at mid-rail, since the
+    # StrongARM holds both its inputs low and .ic on q does not reach the latch
+    # behind the output stage. A strobe in the first nanosecond then decided
+    # while the latch was still falling to one side, 0.5 mV off the channel's
+    # trip point at tt, so the first strobe sets the latch and the second is
+    # judged. The inputs are altered in place, because alterparam needs a
+    # reset that parses the netlist again. A time step of 28 ps in place of
+    # 10 ps moved the trip point by 23 uV (tt, sample 1), so the step stays.
     period = schedule.BIT_PERIOD
+    fall = OFFSET_CLOCK_FALL
+    capture = fall + period + period / 2 + delays.CMP_DEADLINE
     return "\n".join([
         "Wics model block run: comparator trip point",
         f".include {header}", f".include {netlist}", "",
@@ -639,13 +650,17 @@ def offset_deck(header, netlist):
         "xcap   top_p  vss        cap_cmim  w=42.43u  l=42.43u",
         "xcan   top_n  vss        cap_cmim  w=42.43u  l=42.43u",
         "",
-        f"vclk   clk_src  0  pulse(0 {{vdd}} 0.2n 50p 50p {period / 2 - 50e-12:.4e} {period:.6e})",
-        "xsb    strobe  clk_src  vdda  vss  sg13g2_buf_4",
+        "* clock high at the operating point, so the strobe is low",
+        f"vclk   clk_src  0  pulse({{vdd}} 0 {fall:.4e} {schedule.EDGE:.4e} {schedule.EDGE:.4e}"
+        f" {period / 2 - schedule.EDGE:.4e} {period:.6e})",
+        "rclk   clk_src  clk  50",
+        "xclock clk  clk_ctl  strobe  vdda  vss  wics_clock"] + make_top.CLOCK + [
+        "",
         "xdut   top_p  top_n  strobe  vdda  vdda  q  qb  vdda  vss  comparator",
-        ".ic v(q)=0",
+        f"xload  q  vss  cparasitic c={delays.CMP_LOAD_FF:.1f}f",
         "",
         ".control",
-        "save v(xdut.arm_p) v(xdut.arm_n)",
+        "save v(q)",
         f"let low = {-OFFSET_RANGE_V:g}",
         f"let high = {OFFSET_RANGE_V:g}",
         "let step = 0",
@@ -655,10 +670,9 @@ def offset_deck(header, netlist):
         "  let level_n = 0.6 - middle / 2",
         "  alter vinp dc = $&level_p",
         "  alter vinn dc = $&level_n",
-        "  tran 10p 1.4n",
-        "  meas tran side_p find v(xdut.arm_p) at=1.35n",
-        "  meas tran side_n find v(xdut.arm_n) at=1.35n",
-        "  if side_p gt side_n",
+        f"  tran 10p {capture + OFFSET_TAIL:.4e}",
+        f"  meas tran decided find v(q) at={capture:.4e}",
+        f"  if decided gt {vdd / 2:g}",
         "    let high = middle",
         "  else",
         "    let low = middle",
@@ -735,7 +749,7 @@ def measure(corner, folder=None):
     log, cpu["noise"] = run_deck(folder, "noise", noise_deck(header, netlist))
     noise_v = preamp_noise(log)
 
-    log, cpu["offset"] = run_deck(folder, "offset", offset_deck(header, netlist))
+    log, cpu["offset"] = run_deck(folder, "offset", offset_deck(header, netlist, corner.vdd))
     offset_v = comparator_offset(log)
 
     result = parameters(corner, capacitance, fractions, conversion_held(held, capacitance), noise_v, offset_v, cpu)

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from wics import blockruns, codefit, model, power, rawfile, schedule
+from wics import blockruns, codefit, dacbench, model, power, rawfile, schedule
 from wics.waveform import crossings
 
 LEVELS_V      = tuple(-0.9 + 0.12 * index for index in range(16))
@@ -19,6 +19,10 @@ RELEASE_EDGES = 3
 INPUT_LEAD    = 3e-9
 INPUT_EDGE    = 1e-9
 CODE_LATENCY  = 12
+
+# A finished search leaves at most about 2 LSB at S12, so a residue above
+# 4 LSB means the strobes were misread.
+RESIDUE_LIMIT_LSB = 4
 
 
 def first_start():
@@ -147,10 +151,29 @@ def main():
     blockruns.write(path, parameters)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    predicted = model_codes(path, LEVELS_V)
+    parameters = model.load_parameters(path)
+    predicted, model_residues = model_conversions(parameters, LEVELS_V)
     for index, value in enumerate(predicted):
         print(f"model_code_{index:02d} = {value}")
     print(f"model_agreement_lsb = {agreement(predicted, found)}")
+
+    # model against the transistors in fractions of an LSB, from the residue
+    # after the last step and the threshold of the last decision
+    strobe = rawfile.vector(vectors, "v(strobe)")
+    top = rawfile.vector(vectors, "v(top_p)") - rawfile.vector(vectors, "v(top_n)")
+    residues = final_residues(time, top, strobe, starts())
+    channel_threshold, bracket = channel_offset(residues, found)
+    lsb = model.top_plate_lsb_v(parameters)
+    model_offset = parameters["comparator"]["offset_v"]
+    shifts = residue_shifts(found, residues, channel_threshold, predicted, model_residues, model_offset, lsb)
+    for index, value in enumerate(residues):
+        print(f"residue_{index:02d}_lsb = {value / lsb:.3f}")
+    for index, value in enumerate(shifts):
+        print(f"model_shift_{index:02d}_lsb = {value:.3f}")
+    print(f"channel_offset_mv = {channel_threshold * 1e3:.4f}")
+    print(f"channel_offset_bracket_mv = {bracket * 1e3:.4f}")
+    print(f"model_offset_mv = {model_offset * 1e3:.4f}")
+    print(f"model_residue_shift_lsb = {float(np.mean(shifts)):.3f}")
     print(f"cpu_total_s = {post_cpu_seconds():.2f}")
 
 
@@ -161,10 +184,66 @@ def post_cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def model_codes(path, levels):
-    """Codes of the model at each level, with its noise off."""
-    parameters = model.load_parameters(path)
-    return [model.adder(model.decisions(parameters, level, noise=False)) for level in levels]
+def model_conversions(parameters, levels):
+    """Codes of the model and its residues after the last step, noise off."""
+    bits, residues = model.conversion(parameters, levels, noise=False)
+    return [int(value) for value in model.adder_array(bits)], [float(value) for value in residues]
+
+
+def final_residues(time, top, strobe, conversion_starts):
+    """TOP_P - TOP_N at the strobe of the last decision (S12) of each conversion."""
+    edges = {"v(strobe)": dacbench.strobe_times(time, strobe, 0.5 * float(np.max(strobe)))}
+    instants = [dacbench.strobes_of_conversion(edges, start, schedule.BIT_PERIOD)[-1]
+                for start in conversion_starts]
+    return dacbench.sample_at(time, top, np.array(instants))
+
+
+def last_decisions(codes):
+    """Decision b(10) of each conversion, the only odd weight of the adder."""
+    for value in codes:
+        if not 0 < value < 1023:
+            raise ValueError(f"code {value} is clamped, so its last decision is unknown")
+    return np.asarray(codes, int) % 2
+
+
+def channel_offset(residues, codes):
+    """Comparator offset that the last decisions show, and the width of its bracket.
+
+    b(10) is 1 where the residue plus the offset is above zero, so the offset
+    lies between minus the lowest residue decided 1 and minus the highest
+    residue decided 0. Returns the middle of that bracket and its width, the
+    width being negative where the decisions overlap.
+    """
+    residues = np.asarray(residues, float)
+    decided = last_decisions(codes)
+    if residues.shape != decided.shape:
+        raise ValueError(f"{residues.size} residues against {decided.size} codes")
+    if decided.all() or not decided.any():
+        raise ValueError("every last decision went the same way, so the offset is not bracketed")
+    highest_zero = float(np.max(residues[decided == 0]))
+    lowest_one = float(np.min(residues[decided == 1]))
+    return -(highest_zero + lowest_one) / 2, lowest_one - highest_zero
+
+
+def residue_shifts(codes, residues, offset, predicted, model_residues, model_offset, lsb):
+    """Model less transistors at each level, in LSB.
+
+    code - b(10) + (residue + offset) / LSB is the held value in LSB of the
+    DAC, with the comparator offset added and no quantization left, so its
+    difference counts a shift of the held value and of the threshold alike.
+    """
+    if not lsb > 0:
+        raise ValueError(f"top-plate LSB of {lsb} V")
+    if not len(codes) == len(residues) == len(predicted) == len(model_residues):
+        raise ValueError("codes and residues of the model and the transistors differ in number")
+    residues = np.asarray(residues, float)
+    model_residues = np.asarray(model_residues, float)
+    for name, values in (("transistor", residues), ("model", model_residues)):
+        if not np.all(np.isfinite(values)) or np.any(np.abs(values) > RESIDUE_LIMIT_LSB * lsb):
+            raise ValueError(f"{name} residues {np.round(values / lsb, 2).tolist()} LSB are not those of a finished search")
+    measured = np.asarray(codes) - last_decisions(codes) + (residues + offset) / lsb
+    modelled = np.asarray(predicted) - last_decisions(predicted) + (model_residues + model_offset) / lsb
+    return modelled - measured
 
 
 def agreement(predicted, measured):

@@ -12,10 +12,13 @@ from wics.waveform import crossings
 
 # A full-scale level for the long steps, and one level each side of mid-scale
 # whose residue ends within 1 LSB, so the last steps are strobed near zero.
+# The slow conversions follow the fast ones at once, as the channel's next
+# conversion would. Left strobing a 1 mV residue in a gap, the comparator
+# stopped the ss_cold run with "timestep too small".
 LEVELS_V     = (0.9, 100.4 * sar.REAL_LSB, -100.6 * sar.REAL_LSB)
 SLOW_FACTOR  = 16
 FAST_START   = 20e-9
-SLOW_START   = 190e-9
+SLOW_START   = 170e-9
 INPUT_LEAD   = 3e-9
 INPUT_EDGE   = 1e-9
 STEPS        = range(1, 11)

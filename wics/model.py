@@ -233,10 +233,17 @@ def adder_array(bits):
 # Search
 # ------------------------------------------------------------------------------
 def search(parameters, inputs_v, rng=None, noise=True, settling=True):
-    """Decisions b(0)..b(10) for each input, as rows of an integer array.
+    """Decisions b(0)..b(10) for each input, as rows of an integer array."""
+    return conversion(parameters, inputs_v, rng, noise, settling)[0]
 
-    Draws kT/C noise first and comparator noise second, from rng (seed 0 when
-    none is given), and only when noise is on.
+
+def conversion(parameters, inputs_v, rng=None, noise=True, settling=True):
+    """Decisions b(0)..b(10) for each input and the residue left after step 10.
+
+    Returns (bits, residue_v), the residue being TOP_P - TOP_N once the last
+    step has settled, before the comparator's offset. Draws kT/C noise first
+    and comparator noise second, from rng (seed 0 when none is given), and
+    only when noise is on.
     """
     inputs = np.atleast_1d(np.asarray(inputs_v, float))
     if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
@@ -267,7 +274,7 @@ def search(parameters, inputs_v, rng=None, noise=True, settling=True):
         change = np.where(bits[:, index] == 1, changes[index, 1], changes[index, 0])
         residue = residue + change
         seen = residue - errors[index] * change
-    return bits
+    return bits, residue
 
 
 def decisions(parameters, input_v, rng=None, noise=True, settling=True):

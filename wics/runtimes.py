@@ -6,6 +6,7 @@ import glob
 import os
 import re
 import sys
+import tomllib
 
 # A deck prints its own CPU time as the last lines of its control section:
 #   shell cut -d " " -f "2,14,15" /proc/$$/stat
@@ -33,6 +34,21 @@ BUDGET_S = {
     "controller":        60,
     "flow":              480,
 }
+
+
+# A run may take at most this share of its bench's time-out, because CI
+# machines differ by about two to one in speed.
+TIME_OUT_SHARE = 1 / 3
+
+
+def time_outs(config):
+    """Time-out of each bench of a sign-off configuration, in seconds."""
+    with open(config, "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    found = {bench["name"]: 60.0 * bench["minutes"] for bench in benches if "minutes" in bench}
+    if not found:
+        raise ValueError(f"{config} gives no bench a time-out")
+    return found
 
 
 def cpu_seconds(log_text, ticks_per_second=None):
@@ -87,9 +103,14 @@ def runs(folder):
     return rows
 
 
-def report(rows):
-    """Table of the runs, their budgets and the CPU total, as lines."""
-    lines = [f"{'bench':<20} {'run':<28} {'wall s':>8} {'CPU s':>9} {'budget s':>9}"]
+def report(rows, limits=None):
+    """Table of the runs, their budgets and the CPU total, as lines.
+
+    limits: time-out of each bench in seconds; a run whose wall or CPU time
+    passes a third of it is marked.
+    """
+    limits = limits or {}
+    lines = [f"{'bench':<20} {'run':<28} {'wall s':>8} {'CPU s':>9} {'budget s':>9} {'limit s':>8}"]
     unread = 0
     total = 0.0
     for bench, run, wall, cpu in rows:
@@ -105,11 +126,23 @@ def report(rows):
         if budget is not None and cpu is not None and cpu > budget:
             mark = "  over budget"
         shown_budget = "" if budget is None else f"{budget}"
-        lines.append(f"{bench:<20} {run:<28} {shown_wall:>8} {shown_cpu:>9} {shown_budget:>9}{mark}")
+        limit = limits.get(bench)
+        shown_limit = ""
+        if limit is not None:
+            limit *= TIME_OUT_SHARE
+            shown_limit = f"{limit:.0f}"
+            if max(wall or 0.0, cpu or 0.0) > limit:
+                mark += "  over a third of its time-out"
+        lines.append(f"{bench:<20} {run:<28} {shown_wall:>8} {shown_cpu:>9} {shown_budget:>9} {shown_limit:>8}{mark}")
     lines.append(f"CPU total of {len(rows) - unread} runs: {total:.1f} s ({total / 60:.1f} min)")
     if unread:
         lines.append(f"CPU time not read for {unread} of {len(rows)} runs; the total leaves them out")
     return lines
+
+
+def config_of(folder):
+    """Sign-off configuration of a run folder: signoff/NAME.toml for build/signoff/NAME."""
+    return os.path.join("signoff", os.path.basename(os.path.normpath(folder)) + ".toml")
 
 
 def main():
@@ -119,8 +152,12 @@ def main():
         rows = runs(folder)
         if not rows:
             sys.exit(f"runtimes: no bench runs below {folder}")
+        try:
+            limits = time_outs(config_of(folder))
+        except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
+            sys.exit(f"runtimes: time-outs of {folder} not read: {error}")
         print(f"---- {folder} ----")
-        print("\n".join(report(rows)))
+        print("\n".join(report(rows, limits)))
         total += sum(cpu for _, _, _, cpu in rows if cpu is not None)
     if len(folders) > 1:
         print(f"CPU total of the bench runs above: {total:.1f} s ({total / 60:.1f} min)")
