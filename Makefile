@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED = circuits/cdac.sp circuits/wics.sp circuits/wics_controller.sp benches/lsb.inc benches/timing.inc \
             benches/dac_stimulus.inc benches/dac_coarse_stimulus.inc benches/channel_stimulus.inc \
-            benches/sampler_stimulus.inc \
+            benches/sampler_stimulus.inc benches/sampler_long_stimulus.inc \
             benches/sampler_arrays.inc benches/sampler_static_arrays.inc
 SCHEDULE  = wics/schedule.py wics/delays.py wics/delays.toml
 
@@ -47,6 +47,9 @@ benches/lsb.inc: wics/sar.py
 
 benches/sampler_stimulus.inc: wics/samplerbench.py $(SCHEDULE) wics/sar.py
 	$(PYTHON) -m wics.samplerbench stimulus $@
+
+benches/sampler_long_stimulus.inc: wics/samplerbench.py $(SCHEDULE) wics/sar.py
+	$(PYTHON) -m wics.samplerbench long_stimulus $@
 
 benches/sampler_arrays.inc: wics/samplerbench.py wics/make_top.py
 	$(PYTHON) -m wics.samplerbench arrays $@
@@ -153,6 +156,12 @@ linearity: all
 	$(SIGNOFF) sim signoff/wics.toml model --corner tt,ss_cold,ff_hot -j 4 --out $(LINEARITY_SIM)
 	$(PYTHON) -m wics.linearity --out build/linearity --pictures doc \
 	    $$(find $(LINEARITY_SIM) -name params.json | sort)
+
+# whole conversions of the sampler, every bit cycle, at the three corners, outside CI
+.PHONY: sampler-long
+
+sampler-long: all
+	$(SIGNOFF) sim signoff/wics.toml sampler_long --corner tt,ss_cold,ff_hot -j 3 --out build/sampler_long
 
 # sampler with every bottom plate in reset at the three corners, outside CI
 .PHONY: sampler-static

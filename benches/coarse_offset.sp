@@ -56,7 +56,9 @@ xffc     ffc_q  ffc_qb  vss  cq  vddd  vddd  vss  sg13g2_dfrbp_1
 * Searches
 * ------------------------------------------------------------------------------
 * Eleven halvings of +-20 mV leave a 20 uV bracket. A trip point outside the
-* range ends on a bound and reads as about 10.7 LSB.
+* range ends on a bound and reads as about 10.7 LSB. A 20 ps step limit gave
+* the trip points of a 10 ps limit within 0.011 LSB on three samples at tt,
+* for 83 % of the CPU; 50 ps moved them by up to 0.04 LSB and saved no more.
 .control
 save v(xfine.arm_p) v(xfine.arm_n) v(xcoarse.outp) v(xcoarse.outn)
 let trips = vector(2)
@@ -70,7 +72,7 @@ while search lt 2
     let middle = (low + high) / 2
     alterparam din = $&middle
     reset
-    tran 10p 1.8n
+    tran 20p 1.8n
     if search eq 1
       meas tran side_p find v(xcoarse.outp) at=1.75n
       meas tran side_n find v(xcoarse.outn) at=1.75n

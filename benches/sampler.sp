@@ -1,19 +1,17 @@
-Wics sampler bench: held samples of a coherent 7.1875 MHz full-scale input
+Wics sampler bench: held samples of a coherent full-scale input near 7 MHz
 * ==============================================================================
 * sampler.sp
 * Held samples of the switches, arrays and comparator
 * ==============================================================================
-* The bottom plates follow the ideal search on each sampled value, as in the
-* channel, so the comparator sees the residue at every strobe after S2.
+* Each conversion tracks for the channel's two bit cycles and samples at R2.
+* The bottom plates then switch to the final level of the ideal search at R3,
+* and the held value is the top-plate residue at S4 plus that level. The
+* long sampler bench runs every bit cycle of whole conversions instead.
 
 * ------------------------------------------------------------------------------
 * Timing and stimulus
 * ------------------------------------------------------------------------------
-* The generated stimulus sets first_r0 and stop, and holds the input sine,
-* track, pre_en and every DAC level. The post step drops the first conversions
-* and keeps 64, which hold 23 input cycles.
 .param period = {1/260e6}
-.param conv   = {13*period}
 .param edge   = 50p
 .include $ROOT/benches/sampler_stimulus.inc
 .include $ROOT/benches/sampler_arrays.inc
@@ -23,7 +21,6 @@ Wics sampler bench: held samples of a coherent 7.1875 MHz full-scale input
 * ------------------------------------------------------------------------------
 * Arrays
 * ------------------------------------------------------------------------------
-* Drivers and arrays of both sides, generated from the top-level driver table
 xdac   top_p top_n
 + p_a9 p_a8 p_a7 p_a6 p_a5 p_a4 p_a3 p_a2 p_a1 p_a0
 + p_b8 p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0
@@ -35,6 +32,14 @@ xdecap vrefp vrefn 0 ref_decap
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* The top plates float while a conversion holds. A 1 Tohm shunt on every node
+* (1 pA at 1 V, 2.7 s on the array) carried the run through a close decision at
+* ff_hot, where it stopped with "timestep too small". At reltol = 1e-3 this
+* deck stopped the same way at an S4 regeneration at ff_hot, and its tt figure
+* lay 1.8 dB from the long bench's. 3e-4 gave the figure of 1e-4 within
+* 0.02 dB at tt for 70 % of the CPU.
+.options rshunt=1e12 reltol=3e-4
+
 .tran 50p {stop} 0 0.5n
 .control
 save v(top_p) v(top_n) v(in_p) v(in_n) v(track) v(strobe) v(vdd)

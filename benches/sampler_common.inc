@@ -1,13 +1,7 @@
 * ==============================================================================
 * sampler_common.inc
-* Supplies, input, timing, switches and comparator of both sampler benches
+* Supplies, input, clock, switches and comparator of the sampler benches
 * ==============================================================================
-* The top plates float while a conversion holds. A 1 Tohm shunt on every node
-* (1 pA at 1 V, 2.7 s on the array) carried the run through a close decision at
-* ff_hot, where it stopped with "timestep too small". At ss, 1.14 V, 100 C it
-* stopped the same way at a StrongARM regeneration until reltol went to 1e-4,
-* which costs no more CPU here and resolves the boost stress peak.
-.options rshunt=1e12 reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -42,19 +36,24 @@ rin_n  in_n_src  in_n     50
 xbtrack  track   track_src   vdd  0  sg13g2_buf_2
 xbpre_en pre_en  pre_en_src  vdd  0  sg13g2_buf_2
 
-* The strobe is the falling clock edge delayed by 0.5 ns, every bit cycle. Its
-* kickback through the preamplifier moves the held value, so no strobe of the
-* hold phase is left out.
-vstrobe  strobe_src  0  pulse(0 {vdd} {first_r0 + 0.5*period + 0.4n} {edge} {edge} {0.5*period - edge} {period})
-xbstrobe strobe  strobe_src  vdd  0  sg13g2_buf_4
-xwstrobe strobe  0  cparasitic c=10f
+* The channel's clock buffer and strobe delay make the strobe of every bit
+* cycle from the bit clock, and clk_ctl clocks the decision flops.
+vclk     clk_src  0  pulse(0 {vdd} {first_r0 - 4*period} {edge} {edge} {0.5*period - edge} {period})
+rclk     clk_src  clk  50
+xclock   clk  clk_ctl  strobe  vdd  0  wics_clock
 
 * ------------------------------------------------------------------------------
-* Switches, comparator and arrays
+* Switches, comparator and decision load
 * ------------------------------------------------------------------------------
 xsw_p  in_p  top_p  track  vdd  0  bootstrap_switch
 xsw_n  in_n  top_n  track  vdd  0  bootstrap_switch
 xcmp   top_p top_n  strobe pre_en vdd cmp cmp_b vdd 0 comparator
 
-* The decision flip-flop is represented by an inverter of like input load.
-xload  cmp_in cmp vdd 0 sg13g2_inv_1
+* The decision flops sit on the controller's supply. Outside its own capture
+* cycle each flop's clock is gated off low, and its D pin loads cmp alike in
+* every cycle, so the load is held there and its clocking is left out.
+vddd   vddd  0  {vdd}
+xload  cmp  0  vddd  0  fine_decision_load
+
+.include $ROOT/benches/timing.inc
+.include $ROOT/circuits/wics.sp

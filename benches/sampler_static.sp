@@ -11,13 +11,11 @@ Wics static sampler bench: held samples with the arrays in reset
 * ------------------------------------------------------------------------------
 * Timing and stimulus
 * ------------------------------------------------------------------------------
-* The generated stimulus sets first_r0 and stop, and holds the input sine,
-* track, pre_en and every DAC level. The post step drops the first conversions
-* and keeps 64, which hold 23 input cycles.
+* The whole conversions of the long sampler bench. The post step drops the
+* first two and keeps 64, which hold 23 input cycles.
 .param period = {1/260e6}
-.param conv   = {13*period}
 .param edge   = 50p
-.include $ROOT/benches/sampler_stimulus.inc
+.include $ROOT/benches/sampler_long_stimulus.inc
 .include $ROOT/benches/sampler_static_arrays.inc
 
 .include $ROOT/benches/sampler_common.inc
@@ -32,6 +30,11 @@ xdecap vrefp vrefn 0 ref_decap
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* The top plates float while a conversion holds, so every node has a 1 Tohm
+* shunt, and reltol = 1e-4 carries the StrongARM regeneration at ss, 1.14 V,
+* 100 C.
+.options rshunt=1e12 reltol=1e-4
+
 .tran 50p {stop} 0 0.5n
 .control
 save v(top_p) v(top_n) v(track) v(strobe) v(vdd)

@@ -184,16 +184,16 @@ corners, sections 1 and 2).
 ============================
 
 The model's spectrum at the lowest SNDR of each corner is shown below, from
-`make linearity` (the model bench with 8 mismatch samples at each corner,
-65536 samples at 6.9974 MHz and -1 dBFS), run on commit 07c8e55 with the
-comparator as it was before it was rebuilt for its load. It was not run again
-on the present comparator. The long records gave 59.01 to 60.00 dB SNDR.
+`make linearity` (the model bench with 8 mismatch samples at each corner and
+again at 1.14 V and 100 C, 65536 samples at 6.9974 MHz and -1 dBFS), run on
+commit dd922a9. The long records gave 58.12 to 59.60 dB SNDR at the three
+corners and 57.65 to 58.22 dB at 1.14 V and 100 C.
 
 .. image:: model_spectrum.png
 
 The model's DNL and INL by code density (64 hits a code) at the largest INL of
-each corner are shown below, from the same run. The peak INL is 0.36 LSB and
-the peak DNL 0.31 LSB over the 24 samples, with no missing code.
+each corner are shown below, from the same run. The peak INL is 0.38 LSB and
+the peak DNL 0.31 LSB over the 48 samples, with no missing code.
 
 .. image:: model_linearity.png
 

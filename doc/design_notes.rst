@@ -209,6 +209,42 @@ A single 12 um diode finger has a lower threshold than 3 um fingers, so it
 took the bias line from 0.394 to 0.364 V at ss_cold and the tail current down
 by about a quarter. The diode keeps 3 um fingers.
 
+1.15 Offset bench under the channel's load
+------------------------------------------
+
+The offset bench strobed the comparator through two kit inverters and loaded
+q with one flop. It now runs the channel's clock buffer and strobe delay from
+a 260 MHz clock, loads q with the eleven decision flops and the routed cmp
+net, and reads each decision from q at the controller's capture instant. The
+input arrays are fed through 50 ohm, so a new level settles as behind the
+channel's drivers. All twelve halvings run in one transient, which is stopped
+at each DAC launch to move the inputs, and the first decision is discarded
+(note 1.16). The step limit is 100 ps, which moved the trip point by at most
+0.021 LSB against 10 ps on three samples at tt.
+
+Over 30 samples at tt the offset spans -2.70 to 3.40 LSB at 3 sigma about
+the mean, against 4 LSB (signoff sim of the comparator_offset bench, tt, 30
+samples). The search is not cheaper than the unloaded one. Eleven separate
+flops took 12.3 to 16.9 CPU s a run and the load of note 4.14 5.4 to 8.3 s,
+against 6.8 to 7.7 s for the unloaded bench with an operating point a
+halving. An operating point a halving on the loaded circuit took 34 to 38 s.
+
+1.16 Trip point in clocked operation
+------------------------------------
+
+Searched in clocked operation, the trip point of sample 1 at tt lay 0.126 LSB
+below the one found from operating points on the same loaded circuit, and
+samples 2 and 3 within 0.016 LSB. At the operating point the StrongARM pair
+drains rest at 0.18 V with the tail at 0.59 V. Once the comparator has been
+strobed they sit at 0.37 V and 0.75 V before every strobe, because with the
+tail off they discharge only by subthreshold current. With the input held at
+-0.84 mV the first decision was 0 and every later one 1. The channel strobes
+the comparator in every cycle, so the bench discards its first decision and
+reports the trip point in clocked operation. In that state the comparator
+shows 0.08 mV of hysteresis (40 uV staircase up and down, sample 1). The old
+search and the new one therefore differ by more than 0.05 LSB on one of the
+three samples, and the new one is the channel's.
+
 2 Sampling switch
 =================
 
@@ -459,6 +495,82 @@ deck the run completes with 79.36 dB, and at tt, ss_cold and ff_hot it gives
 sampler decks now set reltol = 1e-4, and the crossing is held by the row
 sampler_sfdr_low_supply_hot at ss_cold with 1.14 V and 100 C.
 
+2.13 Sampler bench in five bit cycles
+-------------------------------------
+
+The converting sampler bench simulated 66 whole conversions of 13 bit cycles.
+Its four runs took 832 to 903 CPU s each in the clean-clone run of commit
+00bf727 on this machine, and 2042 to 2321 s of wall time on a slower one
+against the 40-minute time-out. Read at every strobe of that bench, the held
+value (residue plus the DAC level of the steps taken so far) differed from
+the S12 reading by 0.52 LSB rms at S4, 0.08 LSB at S7 and 0.013 LSB at S11
+(tt), in step with the size of the last DAC step. The later strobes therefore
+show the settling of the last steps, not a change of the held charge.
+
+The bench now tracks for the channel's two bit cycles, samples at R2,
+switches the whole search onto the DAC at R3 and reads the held value at S4.
+That makes 5 bit cycles a conversion, 65 conversions with the first
+discarded, and 7.3125 MHz (9 cycles in 64 samples at 52 MS/s). The whole
+conversions stay as make sampler-long. The two benches are compared in the
+following table (long bench with eleven separate flops on cmp at reltol
+1e-4, run outside signoff; short bench as committed, signoff sim, with other
+runs sharing the machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 15 20
+
+   * - Corner
+     - Long bench (dB)
+     - Short bench (dB)
+     - Difference (dB)
+     - Short bench CPU (s)
+   * - tt
+     - 77.67
+     - 76.81
+     - -0.86
+     - 471
+   * - ss_cold
+     - 74.82
+     - 75.09
+     - +0.27
+     - 465
+   * - ff_hot
+     - 78.35
+     - 77.40
+     - -0.95
+     - 471
+   * - ss, 1.14 V, 100 C
+     - not run
+     - 77.90
+     -
+     - 423
+
+At reltol = 1e-3 the short bench read 1.8 dB below the long one at tt and
+stopped at ff_hot with "timestep too small" at an S4 regeneration. At 1e-4 it
+gave 76.86 dB at tt in 809 s and took 1383 s at ss_cold, and 3e-4 gave
+76.84 dB at tt in 566 s, so the bench runs at 3e-4. The held value moves by
+about 1.5 dB of SFDR from strobe to strobe of the long bench, so the ff_hot
+difference lies within that spread but close to the 1 dB that the two
+benches were held to. A run takes about half of the old bench's CPU, not a
+quarter, and more than a third of the restored 20-minute time-out.
+
+2.14 Sampler under the channel's cmp load
+-----------------------------------------
+
+The sampler benches loaded cmp with one inverter and strobed the comparator
+from an ideal pulse through a kit buffer. They now take the strobe from the
+channel's clock buffer and strobe delay and load cmp with fine_decision_load.
+With eleven separate flops clocked in every cycle the long bench took 3235 CPU
+s at tt against about 900 s, for 0.03 dB of SFDR (77.67 against 77.64 dB).
+The D pin of sg13g2_dfrbp_1 drives only the gates of its input inverter, so
+its load does not depend on the clock, and in the channel each decision
+flop's clock is gated off low outside its own capture cycle. The sampler
+benches therefore hold the flops' clock low, on a supply of their own as in
+the controller. That took a tt run at reltol 1e-4 from 809 to 698 s, and
+the figure moved by 0.02 dB. The long and static benches were not run again
+with this load.
+
 3 Controller
 ============
 
@@ -689,6 +801,120 @@ between the references) and to 0.352 LSB (8 units added there). Both overdamp
 the loop through both bond wires, so the 256-LSB droop lasted into S3 of the
 0.9 V conversion, and dac_redundant at ss_cold rose to 4.32 and 4.17 LSB
 against its 4 LSB row. The decoupling was left as it is.
+
+4.12 Comparator bench time step
+-------------------------------
+
+The comparator bench printed every 10 ps, which held ngspice's time step to
+10 ps through the whole 37.8 ns run, and a run at 1.14 V and 100 C took 33 CPU
+s (40 s of wall time with eight runs at once) against its 2-minute time-out
+(clean-clone run of commit 00bf727). A 50 ps print step halved the CPU time
+but moved the delays by up to 23 ps. A 20 ps step moved them by at most 1 ps
+(0.699, 0.507, 0.749 and 0.587 ns against 0.699, 0.508, 0.750 and 0.588 ns at
+tt, ff_hot and both at 1.14 V, 100 C), so the bench now prints every 20 ps.
+
+4.13 dac benches under the channel's cmp load
+---------------------------------------------
+
+The dac and dac_coarse benches loaded cmp with one flip-flop D pin. Both now
+take fine_decision_load and coarse_decision_load from the delay table, as the
+comparator benches do, with the flops on a supply of their own as in the
+controller. Eleven separate flops doubled the bench's transistor count and
+the CPU time of a run (167 against 74 s at tt). At ss_cold the dac bench then
+stopped with "timestep too small" at 176.7 ns, on a StrongARM regeneration in
+the gap between the fast and the slow conversions, where the comparator was
+strobed five times on the last fast residue of about 1 mV. The channel never
+presents that gap, because its next conversion resets the bottom plates at
+R0, so the slow conversions now follow the fast ones at once. reltol = 1e-4
+also passed that point but took 370 to 392 CPU s a run. A time step of 8
+clock periods in the slow half in place of 16 saved 10 % and moved the exact
+errors at ff_hot by up to 0.04 LSB, so it was not kept. The rows read as
+before within 0.01 LSB (dac_redundant 0.939, 0.703 and 1.033 LSB, dac_exact
+0.109, 0.068 and 0.238 LSB, dac_redundant_coarse 0.480, 0.232 and 0.691 LSB
+at tt, ss_cold and ff_hot, signoff sim with eleven separate flops).
+
+4.14 Decision loads as one flop instance
+----------------------------------------
+
+The decision flops of fine_decision_load share their D pin, clock and
+supplies in every bench, so their copies stay in one state. They now stand as
+one sg13g2_dfrbp_1 with m = 10 beside the sg13g2_dfrbpq_1, and the six of
+coarse_decision_load as one with m = 6. ngspice applies m to every device of
+the kit cell: the charge drawn through 1 kohm into D and the crossing time
+agree with eleven separate instances within 0.5 % and 1 ps, and a load with
+one flop missing differs by 4 % (tests/test_decision_load.py). The dac bench
+took 109 against 181 CPU s at ss_cold, dac_coarse 123 against 250 s, and the
+comparator bench 8 against 20 s, with the delays within 0.6 ps of eleven
+separate flops (0.6986, 0.7497, 0.5069 and 0.5868 ns at tt and ff_hot, each
+also at 1.14 V, 100 C). The flops' mismatch is shared among the copies, which
+the load does not feel.
+
+4.15 Model agreement counted in whole codes
+-------------------------------------------
+
+model_agreement_lsb counts whole codes, so it read 1 LSB at every corner
+whether the model sat 0.05 or 0.45 LSB off the transistors, and neither the
+size nor the sign of the difference could be followed. The channel bench now
+reads TOP_P - TOP_N at the last strobe of each conversion and forms
+code - b(10) + (residue + offset) / LSB for the transistors and for the
+model. That sum is the held value plus the comparator offset, free of
+quantization. b(10) is the adder's only odd weight, so it is the parity of the
+code, and the transistors' offset is the middle of the bracket that their 16
+last decisions leave. The mean difference (model_residue_shift_lsb) read
+-0.296, -0.452 and +0.249 LSB at tt, ss_cold and ff_hot (channel runs of
+commit 00bf727), and at most 0.04 LSB of it came from the held value. The
+rest was the comparator threshold (note 6.6).
+
+4.16 Channel bench run time
+---------------------------
+
+The channel bench took about 800 s a run on the slower of two CI machines,
+with eight runs at once, against its 20-minute time-out, and 287 to 293 s on
+the machine of the clean-clone run of commit 00bf727 here. Loading the device
+models takes 87 % of the run, at 4.8 Newton iterations for each accepted time
+point and 19 % of the points rejected (scratch run of 140 ns, tt). ngspice
+cuts trtol from 7 to 1 for the whole circuit once it holds XSPICE devices,
+and the control variable xtrtol sets it back. The runs are listed in the
+following table (channel bench, extracted comparator).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 45
+
+   * - xtrtol
+     - Corner
+     - Time points
+     - Result against the default
+   * - 1 (default)
+     - ff_hot
+     - 42,411
+     -
+   * - 2
+     - ff_hot
+     - 33,407
+     - same codes, residues within 0.014 LSB
+   * - 3
+     - ff_hot
+     - 29,127
+     - same codes, residues within 0.014 LSB
+   * - 4
+     - ff_hot
+     - 27,181
+     - three codes moved
+   * - 7
+     - tt
+     - 21,086
+     - same codes, residues within 0.009 LSB
+   * - 7
+     - ff_hot
+     - 21,398
+     - six codes moved, fit error 0.476 to 0.903 LSB
+
+At 4 and 7 the comparator decided residues of 0.3 to 0.6 LSB the wrong way at
+ff_hot, so its regeneration from a small imbalance needs the tight control,
+and trtol stays at 1. KLU took 155.6 s against 158.3 s, and a time step limit
+of 0.4 or 1 ns cut the points from 21,086 to 19,513 but no CPU (xtrtol 7,
+tt). The run time is unchanged.
 
 5 Comparator layout
 ===================
@@ -959,6 +1185,29 @@ dropped ones moved the model by more than the saving was worth.
 Every deck already saved only the vectors that it measures, so fewer saved
 vectors gained nothing.
 
+6.6 Offset read from a balanced latch
+-------------------------------------
+
+The offset run gave -0.94, -0.81 and -0.06 mV at tt, ss_cold and ff_hot,
+while the last decisions of the channel bench put the offset at -0.48, -0.05
+and -0.58 mV. The SR latch holds its state in an inner latch behind its output
+stage, and the StrongARM holds both latch inputs low in reset. The run's
+operating point therefore left both inner nodes at 0.58 V (tt), since .ic on q
+reaches only the output stage, and the latch was still falling to one side
+when the run strobed 0.25 ns after the start. Ideal strobe ramps of 20 and
+120 ps gave -0.94 and -0.31 mV at 0.3 ns and -0.44 mV both at 0.7 ns (scratch
+copies of the run, tt). The run now strobes twice through the channel's clock
+buffer and strobe delay with the channel's cmp load on q. The first decision
+sets the latch, and q of the second is read at the controller's capture
+instant. It gives -0.31, -0.31 and -0.44 mV, and model_residue_shift_lsb
+reads +0.052, -0.175 and +0.039 LSB (channel post step on the raw files of
+the channel runs of commit 00bf727). The run costs 7 to 11 s of CPU in place
+of 2 s. Inputs floating through 1 Gohm took ss_cold to -0.15 mV, but the
+pair's gate leakage drops 26 mV across such a fixture at ff_hot, so the
+inputs stay driven. The sndr rows stay met (58.00 dB lowest of 24 runs, and
+57.64 dB at 1.14 V, 100 C), and the planted unit-count slip still gives
+36.98 to 37.05 dB.
+
 7 Coarse comparator
 ===================
 
@@ -1135,3 +1384,28 @@ Step 6, the first decision of the fine comparator after its preamplifier
 turns on at R7, reads 0.03 to 0.15 LSB at the StrongARM input against its
 0.25 LSB target.
 
+7.11 Decision memory of the coarse comparator
+---------------------------------------------
+
+A coarse offset bench that ran both searches in one transient, under the
+channel's clock, gated strobes and decision loads, moved the trip points by up
+to 0.33 LSB against searches from operating points, and by up to 0.27 LSB
+between step limits of 10 and 100 ps at ff, 1.14 V, 100 C. A 40 uV staircase
+on sample 2 at tt gave the first 1 at -1.38 mV going up, after which the
+decisions alternated up to -1.06 mV and back down to -1.42 mV. After a 1 the
+next decision comes out 0 at least 0.34 mV (0.18 LSB) above the trip point
+after a 0, which is most likely the drain residue of note 7.8 at 260 MHz. A
+binary search lands anywhere in that band, depending on the decisions before
+each probe, so the coarse offset bench keeps its search from operating
+points and its own flop loads until the drains recover within the reset
+phase. The one-transient search took 17 to 18.5 CPU s a run with the load of
+note 4.14, against 24 to 25 s for the search from operating points.
+
+7.12 Coarse offset search time step
+-----------------------------------
+
+Each of the 22 halvings of the coarse offset bench ran 1.8 ns at a 10 ps
+step. A 20 ps step gave the same trip points within 0.011 LSB on three
+samples at tt for 83 % of the CPU (24 to 25 against 29 to 30 s a run), and
+50 ps moved them by up to 0.04 LSB and saved no more, so the bench runs at
+20 ps.

@@ -10,18 +10,8 @@ import numpy as np
 from wics import rawfile, samplerbench, sar, schedule, spectrum
 from wics.waveform import crossings
 
-RAW_FILE     = "sampler.raw"
-STATIC_RAW_FILE = "sampler_static.raw"
-DISCARDED    = samplerbench.DISCARDED
-RECORDED     = samplerbench.RECORDED
-CYCLES       = samplerbench.CYCLES
+RAW_FILES    = {"short": "sampler.raw", "long": "sampler_long.raw", "static": "sampler_static.raw"}
 SIDES        = ("p", "n")
-
-# The held value is read at the strobe of the last decision (S12), ten bit
-# cycles after the first. At S2 the preamplifier is still settling from its
-# turn-on, a transient that b(0) absorbs in its redundancy; that reading is
-# printed apart, with its distance from the settled value.
-LATE_CYCLES  = 10
 
 # A track edge further than this from the schedule means that the stimulus
 # and the decisions of the post step disagree.
@@ -48,32 +38,31 @@ class BenchError(ValueError):
     pass
 
 
-def sample_instants(time, track, strobe, threshold):
+def sample_instants(time, track, strobe, threshold, layout=samplerbench.SHORT):
     """First strobe rising edge after each falling edge of track, recorded part only."""
     openings = crossings(time, track, threshold, rising=False)
-    strobes = crossings(time, strobe, threshold, rising=True)
-    if len(openings) != DISCARDED + RECORDED:
-        raise BenchError(f"{len(openings)} samples taken, expected {DISCARDED + RECORDED}")
-    scheduled = samplerbench.starts() + 2 * schedule.BIT_PERIOD + schedule.CLOCK_TO_OUT
-    if np.max(np.abs(openings - scheduled)) > SCHEDULE_TOLERANCE:
+    if len(openings) != layout.conversions:
+        raise BenchError(f"{len(openings)} samples taken, expected {layout.conversions}")
+    if np.max(np.abs(openings - samplerbench.opening_instants(layout))) > SCHEDULE_TOLERANCE:
         raise BenchError("track falls away from the schedule of the generated stimulus")
+    strobes = crossings(time, strobe, threshold, rising=True)
     instants = []
     for opening in openings:
         later = strobes[strobes > opening]
         if later.size == 0:
             raise BenchError(f"no strobe after the sample taken at {opening:.4e} s")
         instants.append(later[0])
-    return np.array(instants[DISCARDED:])
+    return np.array(instants[layout.discarded:])
 
 
-def late_instants(time, track, first, threshold):
-    """The S12 instant of each recorded conversion, checked to lie in its hold phase."""
-    late = first + LATE_CYCLES * schedule.BIT_PERIOD
+def late_instants(time, track, first, threshold, cycle):
+    """The strobe of the given bit cycle in each recorded conversion, checked to lie in its hold phase."""
+    late = first + (cycle - samplerbench.TRACK_CYCLES) * schedule.BIT_PERIOD
     tracking = crossings(time, track, threshold, rising=True)
     for start, end in zip(first, late):
         following = tracking[tracking > start]
         if end > time[-1] or following.size and following[0] < end:
-            raise BenchError(f"the hold phase from {start:.4e} s ends before S12")
+            raise BenchError(f"the hold phase from {start:.4e} s ends before S{cycle}")
     return late
 
 
@@ -112,19 +101,20 @@ def gate_fall_ns(time, gate, openings, window=1e-9):
     return worst * 1e9
 
 
-def dac_levels_lsb():
-    """DAC level after the last step of each recorded conversion, in LSB."""
-    rows = samplerbench.conversions()[DISCARDED:]
-    return np.array([samplerbench.dac_level_lsb(bits) for _, _, bits in rows], float)
+def dac_levels_lsb(layout=samplerbench.SHORT, steps=None):
+    """DAC level of each recorded conversion after the given number of steps, in LSB."""
+    steps = layout.read_steps if steps is None else steps
+    rows = samplerbench.conversions(layout)[layout.discarded:]
+    return np.array([samplerbench.dac_level_lsb(bits, steps) for _, _, bits in rows], float)
 
 
 def top_plate_lsb(early, residue, levels_lsb):
     """DAC LSB on the top plates, in volts, and what it leaves at S2.
 
     At S2 no DAC step has been taken, so the top plates hold the sample plus the
-    preamplifier turn-on kick, and at S12 the sample less the DAC level. The LSB
-    is the least-squares slope of their difference against the level, and the
-    rest is the kick.
+    preamplifier turn-on kick, and at the reading strobe the sample less the DAC
+    level. The LSB is the least-squares slope of their difference against the
+    level, and the rest is the kick.
     """
     difference = early - residue
     lsb = float(np.dot(levels_lsb, difference) / np.dot(levels_lsb, levels_lsb))
@@ -133,10 +123,14 @@ def top_plate_lsb(early, residue, levels_lsb):
     return lsb, difference - lsb * levels_lsb
 
 
-def strobe_readings(vectors):
-    """Top-plate difference at S2 and at S12 of each recorded conversion.
+def differential(vectors):
+    return rawfile.vector(vectors, "v(top_p)") - rawfile.vector(vectors, "v(top_n)")
 
-    Returns (time, track, threshold, S2 readings, S12 readings).
+
+def strobe_readings(vectors, layout=samplerbench.SHORT):
+    """Top-plate difference at S2 and at the reading strobe of each recorded conversion.
+
+    Returns (time, track, threshold, S2 readings, later readings).
     """
     time = rawfile.vector(vectors, "time")
     track = rawfile.vector(vectors, "v(track)")
@@ -145,28 +139,61 @@ def strobe_readings(vectors):
     threshold = 0.5 * float(supply[-1])
     if not threshold > 0.3:
         raise BenchError(f"supply ends at {supply[-1]:.3f} V")
-    differential = rawfile.vector(vectors, "v(top_p)") - rawfile.vector(vectors, "v(top_n)")
-    first = sample_instants(time, track, strobe, threshold)
-    late = late_instants(time, track, first, threshold)
-    return time, track, threshold, np.interp(first, time, differential), np.interp(late, time, differential)
+    first = sample_instants(time, track, strobe, threshold, layout)
+    late = late_instants(time, track, first, threshold, layout.read_cycle)
+    values = differential(vectors)
+    return time, track, threshold, np.interp(first, time, values), np.interp(late, time, values)
 
 
-def figures(vectors):
-    time, track, threshold, early, residue = strobe_readings(vectors)
-    levels = dac_levels_lsb()
+def held_by_strobe(vectors, layout, lsb):
+    """Held value read at each strobe from S3 to the reading strobe, keyed by bit cycle.
+
+    Each reading adds the DAC level of the steps launched before that strobe
+    to the top-plate difference, in the top-plate LSB.
+    """
+    time, track, threshold, _, _ = strobe_readings(vectors, layout)
+    first = sample_instants(time, track, rawfile.vector(vectors, "v(strobe)"), threshold, layout)
+    values = differential(vectors)
+    held = {}
+    for cycle in range(samplerbench.TRACK_CYCLES + 1, layout.read_cycle + 1):
+        steps = max((count for launch, count in layout.steps if launch <= cycle), default=0)
+        instants = late_instants(time, track, first, threshold, cycle)
+        held[cycle] = np.interp(instants, time, values) + dac_levels_lsb(layout, steps) * lsb
+    return held
+
+
+def strobe_drift(held, cycles):
+    """SFDR of the held record at each strobe and its distance from the last reading.
+
+    Returns {bit cycle: (SFDR in dB, rms and largest distance in LSB)}; the
+    distance is taken after a least-squares gain, which no spur depends on.
+    """
+    last = held[max(held)]
+    drift = {}
+    for cycle, values in held.items():
+        gain = float(np.dot(values, last) / np.dot(values, values))
+        distance = (gain * values - last) / sar.REAL_LSB
+        drift[cycle] = (spectrum.analyse(values, cycles).sfdr_db,
+                        float(np.sqrt(np.mean(distance**2))), float(np.max(np.abs(distance))))
+    return drift
+
+
+def figures(vectors, layout=samplerbench.SHORT):
+    time, track, threshold, early, residue = strobe_readings(vectors, layout)
+    levels = dac_levels_lsb(layout)
     lsb, kick = top_plate_lsb(early, residue, levels)
 
-    # held sample: the residue at S12 plus the DAC level on the top plates
+    # held sample: the residue at the reading strobe plus the DAC level on the top plates
     # The DAC steps on the top plates are a few percent smaller than the real
     # LSB, which is referred to the input, so the level is taken in the
     # top-plate LSB. Through the real LSB the reading would carry a few percent
     # of the DAC level itself, whose clipping and steps show as distortion.
     held = residue + levels * lsb
-    result = spectrum.analyse(held, CYCLES)
-    through_real_lsb = spectrum.analyse(residue + levels * sar.REAL_LSB, CYCLES)
-    first_result = spectrum.analyse(early, CYCLES)
+    result = spectrum.analyse(held, layout.input_cycles)
+    through_real_lsb = spectrum.analyse(residue + levels * sar.REAL_LSB, layout.input_cycles)
+    first_result = spectrum.analyse(early, layout.input_cycles)
 
-    samples = np.array([sample for _, sample, _ in samplerbench.conversions()[DISCARDED:]])
+    samples = np.array([sample for _, sample, _ in samplerbench.conversions(layout)[layout.discarded:]])
     inside = np.abs(samples) < sar.CODE_MAX / 2
 
     openings = crossings(time, track, threshold, rising=False)
@@ -185,7 +212,7 @@ def figures(vectors):
         "top_plate_lsb_mv": 1e3 * lsb,
         "sfdr_real_lsb_db": through_real_lsb.sfdr_db,
         "sample_error_lsb": float(np.max(np.abs(held - samples * lsb))) / sar.REAL_LSB,
-        "residue_s12_lsb": float(np.max(np.abs(residue[inside]))) / sar.REAL_LSB,
+        "residue_read_lsb": float(np.max(np.abs(residue[inside]))) / sar.REAL_LSB,
         "sfdr_first_strobe_db": first_result.sfdr_db,
         "first_strobe_kick_lsb": float(np.max(np.abs(kick))) / sar.REAL_LSB,
         "gate_stress_v": gate_stress,
@@ -194,10 +221,23 @@ def figures(vectors):
     }
 
 
+def drift_figures(vectors, layout):
+    """SFDR at every strobe from S3 on and the distance of each reading from the last."""
+    _, _, _, early, residue = strobe_readings(vectors, layout)
+    lsb, _ = top_plate_lsb(early, residue, dac_levels_lsb(layout))
+    values = {}
+    for cycle, (sfdr, rms, largest) in strobe_drift(held_by_strobe(vectors, layout, lsb), layout.input_cycles).items():
+        values[f"sfdr_s{cycle:02d}_db"] = sfdr
+        values[f"drift_s{cycle:02d}_rms_lsb"] = rms
+        values[f"drift_s{cycle:02d}_max_lsb"] = largest
+    return values
+
+
 def static_figures(vectors):
     """Held record of the bench with the arrays in reset: the top plates at S12."""
-    held = strobe_readings(vectors)[4]
-    result = spectrum.analyse(held, CYCLES)
+    layout = samplerbench.LONG
+    held = strobe_readings(vectors, layout)[4]
+    result = spectrum.analyse(held, layout.input_cycles)
     return {
         "sfdr_static_db": result.sfdr_db,
         "sndr_static_db": result.sndr_db,
@@ -207,13 +247,17 @@ def static_figures(vectors):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    static = sys.argv[1:] == ["static"]
-    if sys.argv[1:] and not static:
-        raise BenchError(f"unknown argument {' '.join(sys.argv[1:])}")
-    if static:
-        values = static_figures(rawfile.read(os.path.join(folder, STATIC_RAW_FILE)))
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["long"], ["static"]):
+        raise BenchError(f"unknown argument {' '.join(arguments)}")
+    kind = arguments[0] if arguments else "short"
+    vectors = rawfile.read(os.path.join(folder, RAW_FILES[kind]))
+    if kind == "static":
+        values = static_figures(vectors)
     else:
-        values = figures(rawfile.read(os.path.join(folder, RAW_FILE)))
+        layout = samplerbench.LAYOUTS[kind]
+        values = figures(vectors, layout)
+        values.update(drift_figures(vectors, layout))
     for name, value in values.items():
         print(f"{name} = {value}" if name.endswith("_bin") else f"{name} = {value:.4g}")
 
