@@ -173,9 +173,11 @@ periodic noise analysis.
 .. include:: characteristics.rst
 
 The untrimmed comparator offset over 30 mismatch samples at tt has a mean and
-three sigma that span -3.54 to +3.67 LSB (row offset_stretch, within 4 LSB).
-The comparator is judged under the channel's load on cmp, the D pins of the
-eleven decision flip-flops and the routed net.
+three sigma that span -2.70 to +3.40 LSB (row offset_stretch, within 4 LSB).
+Every bench that holds the comparator loads cmp as the channel does, with the
+D pins of the eleven decision flip-flops and the routed net, and the offset is
+searched in clocked operation through the channel's clock buffer and strobe
+delay.
 The crossings of the supply and temperature ranges, and of the passives
 against the transistors, are recorded in the crossing results (Wics crossing
 corners, sections 1 and 2).
@@ -226,7 +228,7 @@ Every row of the specification is judged by `signoff` from the project's
 benches (signoff/wics.toml and signoff/comparator.toml), at the three corners
 and with fixed-seed mismatch samples where the row asks for them. The design
 review of the plan and of each build, with its failing cases and fixes, is
-kept in the design review (Wics design review, sections 1 to 7), and the
+kept in the design review (Wics design review, sections 1 to 8), and the
 failures met while designing in the design notes.
 
 The planted faults, each applied to a copy of the project, are listed in the
@@ -247,7 +249,7 @@ following table with the item that caught them in the run of section 5.
      - 36 nmos in the layout against 35 in the schematic
    * - unit counts of the step 5 b-half and step 6 a-half swapped
      - row sndr (model bench capacitance run)
-     - 36.97 to 37.07 dB over 24 runs against 55 dB
+     - 36.97 to 37.05 dB over 24 runs against 55 dB
    * - repeated 16 weight dropped from the redundancy adder
      - row controller_bench
      - 7330 failures
@@ -262,8 +264,16 @@ signoff/pending where it applies.
   ff_hot, below 64 dB. The channel never holds a full-scale input on the
   comparator after b(0), and the converting sampler bench meets the row at
   every corner. The static bench runs outside CI with `make sampler-static`.
-- The sampler bench exceeds its CPU budget when eight runs share the
-  machine.
+- The sampler runs take more than a third of their 20-minute time-out, and
+  the bench runs as a whole take more than 45 % of the CPU of the previous
+  sign-off's, because the channel's decision load and the clocked offset
+  search cost more than the cheaper benches saved.
+- The comparator's offset, searched in clocked operation as the channel
+  strobes it, lies up to 0.13 LSB from a search from rested operating points
+  on one of three samples. The coarse offset bench still searches from
+  operating points with one flip-flop on each comparator output, because
+  under the channel's clock the coarse comparator carries a decision over
+  into the next by up to 0.18 LSB.
 - A decided flag reaches its level gates up to 25.7 ps ahead of its decision
   at the slow corner of the standard cells, so a level whose decision changes
   can pulse the wrong way for that long. The co-simulation switches flag and
@@ -277,9 +287,5 @@ signoff/pending where it applies.
   run holds only for its one conversion near 100 LSB. The redundancy absorbs
   errors only at the strobes of b(0) to b(5), up to step 5. An error at the
   strobe after step 6 (b(6)) or after the last four steps goes into the code.
-- The dac, dac_coarse, sampler and comparator offset benches load the
-  comparator output with one flip-flop input, not with the routed cmp net and
-  the eleven decision flops that the comparator and channel benches carry, so
-  their rows are not yet judged on the channel's load.
 - A deck bench's post step is handed a header file that signoff does not
   write, so the channel bench takes the header from its own deck.

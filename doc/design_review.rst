@@ -401,3 +401,68 @@ listed in the following table.
      - minor
      - make channel depends on make deps.
      - a fresh clone running make channel
+
+8 Sign-off cost, bench loads and the model's offset
+===================================================
+
+The signed-off channel with the coarse comparator was rerun from a clean clone
+on two machines, and its benches were read against the channel they stand
+for. Each case below came from those runs. The cases and their repairs are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The bench runs of commit 00bf727 took 318.5 CPU minutes on the slower
+       CI machine, where the four sampler runs ended within 1 to 6 minutes of
+       their 40-minute time-out, so a 2-core CI of that machine would need
+       about 165 minutes against 120.
+     - major
+     - Every run is printed against a third of its bench's time-out. The
+       decision loads stand as one kit flop with m, the comparator bench
+       prints every 20 ps, the coarse offset search steps 20 ps and the
+       sampler bench reads the held charge in five bit cycles a conversion
+       (design notes, notes 2.13, 4.12, 4.14 and 7.12). The bench CPU total
+       stays above 45 % of that commit's (signoff/pending).
+     - CPU report of .ci/run (wics/runtimes.py); README section 2
+   * - The converting sampler bench simulated 66 whole conversions, with
+       every driver and the comparator regenerating at 13 strobes a
+       conversion, for 832 to 903 CPU s a run and 45 % of the bench CPU.
+     - major
+     - Read at every strobe, the held value changes after S4 only by the
+       settling of the last DAC steps. The bench now tracks for two bit
+       cycles, samples at R2, switches the whole search at R3 and reads at
+       S4 at reltol = 3e-4, and it agrees with the long bench within 0.95 dB
+       at tt, ss_cold and ff_hot (note 2.13). A run takes about half of the
+       old CPU, not a quarter.
+     - sampler_sfdr and sampler_sfdr_low_supply_hot rows; make sampler-long
+   * - The dac, dac_coarse, sampler and comparator_offset benches loaded cmp
+       with one flip-flop D pin or an inverter, lighter than the eleven
+       decision flops and the routed net of the channel.
+     - major
+     - Each takes fine_decision_load and coarse_decision_load from the delay
+       table, the offset bench strobes through the channel's clock buffer and
+       reads q at the capture instant, and the dac benches run their slow
+       conversions without the idle gap that stopped ss_cold (notes 1.15 and
+       4.13). The offset search in clocked operation differs from the
+       search from operating points by up to 0.126 LSB on one of three
+       samples (note 1.16). The coarse offset bench keeps its own loads,
+       because the coarse comparator carries its decisions over under the
+       channel's clock (note 7.11).
+     - dac_redundant, dac_exact, dac_redundant_coarse, sampler_sfdr,
+       sampler_sfdr_low_supply_hot and offset_stretch rows
+   * - On 16 dc levels kept apart from the project the model's code was one
+       below the transistors' on 7 levels at tt and 4 at ss_cold, and one above
+       on 4 at ff_hot, a systematic term of up to half an LSB.
+     - major
+     - The channel bench prints the signed difference of each level from the
+       final residues (note 4.15). The term was the model's offset run, which
+       strobed the rebuilt SR latch before it had left a balanced operating
+       point. The run now strobes twice through the channel's strobe chain
+       (note 6.6), and the mean difference reads +0.052, -0.175 and +0.039 LSB.
+     - model_agreement row; model_residue_shift_lsb of the channel bench
