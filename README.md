@@ -183,7 +183,11 @@ their restored 20-minute time-out. The decision flops on cmp, the
 offset search in clocked operation and the model's two-strobe offset run cost
 more than the cheaper benches saved, and the coarse offset runs stay over
 their budget. These are listed in signoff/pending (bench_cpu and
-offset_search).
+offset_search). A second clean-clone run, of commit 011978e, which adds only
+documents to 2a38585, gave the same figures for every row, but its bench runs
+took 6812 CPU s and its sampler runs 493 to 606 s, because the machine ran
+about 18 % slower than in the first run. On a machine twice as slow the
+sampler runs would reach their 20-minute time-out.
 
 ## 3 Layout of the repository
 
